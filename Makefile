@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, test and sign-off of the lowpass channel
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+export PDK_ROOT
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build setup arrays test signoff check clean
+all: build
+	signoff sim signoff/lowpass.toml response --corner $(CORNER)
+
+include flow/sequencer.mk
+
+# ============================================================================
+# Set-up
+# ============================================================================
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ============================================================================
+# Build
+# ============================================================================
+arrays: spice/caparray1.spice spice/caparray2.spice
+
+spice/caparray1.spice spice/caparray2.spice &: hogback/design.py hogback/caparray.py | $(VENV)/.done
+	$(PYTHON) -m hogback.caparray spice
+
+build: setup seq arrays
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build spec

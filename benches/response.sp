@@ -1,0 +1,37 @@
+response: gain at 1 kHz and 4 kHz against the DC gain
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/section.spice
+.include ../spice/channel.spice
+.include fixture.inc
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+* +D until 3 ms, -D after, with both tones throughout; the post fits each
+* half over its last millisecond.
+.param vdd=1.8 fclk=60k vdrv_level={vdd}
+.param d=0.2 a1k=0.2 a4k=0.4
+Vdd   vdd  0 {vdd}
+Vdrv  vdrv 0 {vdd}
+Ven   en_src 0 pwl(0 0 20u 0 22u {vdd})
+Vrun  clk_run  0 {vdd}
+Vhold clk_hold 0 0
+
+Vcm   cm   0 {vdd/2}
+Vdp   dp   cm pwl(0 {d/2} 3m {d/2} 3.002m {-d/2})
+V1p   t1p  dp sin(0 {a1k/2} 1k)
+V4p   t4p  t1p sin(0 {a4k/2} 4k)
+Rsp   t4p  inp 1k
+Vdn   dn   cm pwl(0 {-d/2} 3m {-d/2} 3.002m {d/2})
+V1n   t1n  dn sin(0 {-a1k/2} 1k)
+V4n   t4n  t1n sin(0 {-a4k/2} 4k)
+Rsn   t4n  inn 1k
+
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn)
+tran 20n 6m 0 100n
+let vout = v(outp) - v(outn)
+wrdata response.txt v(clk) vout
+.endc
+.end

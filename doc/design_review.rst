@@ -1,0 +1,117 @@
+=============================
+Design Review of the Channel
+=============================
+
+1. Findings
+===========
+
+The plan of the channel was reviewed before design work by reviewers who had
+only the requirements and the plan. Each finding is listed below with its
+failing case, its severity, the fix taken into the plan and the bench, test or
+run that covers it. A covering item marked pending is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The modified section's output exists only at the end of ph2, so a
+       direct cascade gives -5.36 dB at 1 kHz and 42.3 dB at 4 kHz.
+     - Serious
+     - A flip-around resampler after each core samples at the end of ph2
+       and holds through ph1.
+     - ``tests/test_model.py``, bench ``response``
+   * - R2
+     - An unswitched feed-in capacitor with a continuous input gives
+       -6.23 dB at 1 kHz.
+     - Serious
+     - The input plate of N02 C2 is switched on ph1e only.
+     - ``test_continuous_input_equals_staircase`` and
+       ``test_unswitched_feedin_with_continuous_input_is_off``
+   * - R3
+     - Standard PMOS thresholds leave the tail no headroom at ss_cold, and
+       switches near VCMO turn off.
+     - Serious
+     - lvt input pair in its own well, lvt transmission gates.
+     - ``benches/ota_op.sp`` and ``benches/switch_ron.sp`` (hand runs),
+       bench ``loop``
+   * - R4
+     - Preset and integrator reset together with the CMFB loop open run the
+       shorted outputs to a rail.
+     - Serious
+     - Preset for one cycle, one cycle with the loop closed on the reset
+       integrators, release on a ph2-to-ph1 boundary.
+     - Bench ``wake`` (release common modes printed),
+       ``tests/test_sequencer.py``; the planted sequencer fault is pending
+   * - R5
+     - A supply ramp with ``en`` high leaves the sequencer in an arbitrary
+       state.
+     - Serious
+     - Reset is ``en`` AND ``bias_ok``.
+     - Bench ``wake`` case 3, bench ``startup``,
+       ``tests/test_sequencer.py``
+   * - R6
+     - CI does not fit 30 minutes on the first plan's figures.
+     - Serious
+     - Measured CPU cost first, one response run, short benches for faults.
+     - CI wall time in the datasheet
+   * - R7
+     - Per-run budgets below the filter's 2.1 ms settling time.
+     - Serious
+     - ``response`` reads 2 ms after each DC step, over 6 ms in all.
+     - Bench ``response``
+   * - M1
+     - An output read on the wrong phase reads near zero.
+     - Minor
+     - The output is read just before the falling edge of ``clk``.
+     - ``test_swapped_edge_reads_the_reset_phase``,
+       ``test_inverted_clock_reads_wrong``
+   * - M2
+     - A clock held high keeps ``gclk`` high through power-down.
+     - Minor
+     - Stated, and no static path depends on the clock level.
+     - Bench ``power`` (both levels), bench ``wake`` case 2
+   * - M3
+     - kT/C noise of 1-unit branches is 182 uVrms.
+     - Minor
+     - Section 2 uses a 2-unit smallest branch.
+     - Bench ``noise`` is pending
+   * - M4
+     - Settling budget without slew and feedback factor.
+     - Minor
+     - GBW 1.2 MHz at ss_cold, slew 0.4 V/us.
+     - Bench ``loop``; the full-scale section step at ss_cold is pending
+
+2. Cases of the Second Review
+=============================
+
+Three more cases were found later by reading the plan. Their state is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - State
+   * - S1
+     - A 5 mV offset of the first amplifier leaves about 8 mV of differential
+       output at cycle 20, which a wake bench without mismatch never sees.
+     - Open and listed in ``signoff/pending``.
+   * - S2
+     - A slow supply ramp with ``en`` high completes the sequence before the
+       amplifiers have headroom.
+     - ``bias_ok`` includes a supply-good condition, and bench ``wake`` case
+       3 ramps the supply over 2 ms.
+   * - S3
+     - The valid instant of the output is not defined at the pins.
+     - ph1 is ``clk`` high, the output is valid from 4 us after the rising
+       edge of ``clk`` until its falling edge, and every bench reads it from
+       the ``clk`` pin.

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# measure.py  waveform measurements for the channel benches
+# ----------------------------------------------------------------------------
+"""Readings of sampled outputs. Each reading fails loudly on bad input."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file: x, y pairs, count vectors.
+
+    Returns (x, [y1, y2, ...]). A missing file, a short line or a word that is
+    not a number fails.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def edges(time, clock, level, direction="fall"):
+    """Instants where the clock crosses level, falling or rising."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if len(time) != len(clock) or len(time) < 2:
+        raise MeasureError("clock and time differ in length or are empty")
+    above = clock > level
+    if direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    elif direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {direction}")
+    share = (level - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def read_ph1(time, value, clock, vdd, lead=20e-9):
+    """Output at the end of ph1: just before each falling edge of the clock pin.
+
+    ph1 is the clock high, so the output is read at the falling edge, never at
+    the rising one, where the resampler is still in reset.
+    """
+    instants = edges(time, clock, vdd / 2, "fall") - lead
+    instants = instants[instants > time[0]]
+    if len(instants) == 0:
+        raise MeasureError("no falling clock edge in the record")
+    return instants, np.interp(instants, time, value)
+
+
+def fit_tones(times, values, freqs):
+    """Least-squares amplitudes of the tones, and the constant term."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if len(times) != len(values) or len(times) < 2 * len(freqs) + 2:
+        raise MeasureError("too few samples for the fit")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sample is not finite")
+    span = times[-1] - times[0]
+    for freq in freqs:
+        if span * freq < 0.9:
+            raise MeasureError(f"the window holds less than one period of {freq} Hz")
+    columns = [np.ones_like(times)]
+    for freq in freqs:
+        columns += [np.sin(2 * math.pi * freq * times), np.cos(2 * math.pi * freq * times)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    amplitudes = [math.hypot(solution[1 + 2 * k], solution[2 + 2 * k]) for k in range(len(freqs))]
+    return amplitudes, float(solution[0])
+
+
+def db(ratio):
+    if not ratio > 0:
+        raise MeasureError(f"cannot take the level of {ratio}")
+    return 20 * math.log10(ratio)
+
+
+def settle_index(values, final, tolerance):
+    """First index from which every value stays within tolerance of final."""
+    values = np.abs(np.asarray(values, float) - final)
+    outside = np.nonzero(values > tolerance)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(values) - 1:
+        raise MeasureError("the record ends outside the tolerance")
+    return int(outside[-1] + 1)

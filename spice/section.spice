@@ -1,0 +1,147 @@
+* ----------------------------------------------------------------------------
+* section.spice  modified type-F lowpass section with resampler
+* ----------------------------------------------------------------------------
+* Amplifier polarity: outp - outn follows inp - inn, so each p-path summing
+* node is the amplifier's inn and each n-path node its inp.
+* Switches on a top plate open on the early phase (bottom-plate sampling),
+* switches on a bottom plate on the main phase.
+
+.subckt section vdd vss inp inn outp outn
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
++ g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
+
+* ============================================================================
+* Amplifiers
+* ============================================================================
+Xint1 vdd vss g1n g1p o1p o1n ibias1 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
+Xint2 vdd vss g2n g2p o2p o2n ibias2 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
+Xres  vdd vss g3n g3p outp outn ibias3 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
+
+* ============================================================================
+* First integrator
+* ============================================================================
+* S01: samples the crossed input in ph1, inverting
+XS01pi  inn    s01p_b ph1  ph1b  vdd vss tgate
+XS01ni  inp    s01n_b ph1  ph1b  vdd vss tgate
+XS01pc  vcmo   s01p_b ph2  ph2b  vdd vss tgate
+XS01nc  vcmo   s01n_b ph2  ph2b  vdd vss tgate
+XS01ps  vcmi   s01p_t ph1e vss           vgsw
+XS01ns  vcmi   s01n_t ph1e vss           vgsw
+XS01pg  g1p    s01p_t ph2e vss           vgsw
+XS01ng  g1n    s01n_t ph2e vss           vgsw
+
+* S21: second integrator into the first in ph2
+XS21po  o2p    s21p_b ph2  ph2b  vdd vss tgate
+XS21no  o2n    s21n_b ph2  ph2b  vdd vss tgate
+XS21pc  vcmo   s21p_b ph1  ph1b  vdd vss tgate
+XS21nc  vcmo   s21n_b ph1  ph1b  vdd vss tgate
+XS21ps  vcmi   s21p_t ph1e vss           vgsw
+XS21ns  vcmi   s21n_t ph1e vss           vgsw
+XS21pg  g1p    s21p_t ph2e vss           vgsw
+XS21ng  g1n    s21n_t ph2e vss           vgsw
+
+* reset
+XR1pg   vcmi   g1p    int_rst vss        vgsw
+XR1ng   vcmi   g1n    int_rst vss        vgsw
+XR1o    o1p    o1n    int_rst int_rstb vdd vss tgate
+
+* ============================================================================
+* Second integrator
+* ============================================================================
+* C2: integrates in ph2, floats in ph1
+XC2p    o2p    c2p_b  ph2  ph2b  vdd vss tgate
+XC2n    o2n    c2n_b  ph2  ph2b  vdd vss tgate
+
+* N02: input plate on the input in ph1 only, so a continuous input acts as a held one
+XN02p   inp    n02p_b ph1e ph1eb vdd vss tgate
+XN02n   inn    n02n_b ph1e ph1eb vdd vss tgate
+
+* alpha: feedback in ph1, dumps into C2 in ph2
+XALpo   o2p    alphap_b ph1 ph1b vdd vss tgate
+XALno   o2n    alphan_b ph1 ph1b vdd vss tgate
+XALpc   vcmo   alphap_b ph2 ph2b vdd vss tgate
+XALnc   vcmo   alphan_b ph2 ph2b vdd vss tgate
+
+* beta: feedback in ph1, shorted in ph2
+XBEpo   o2p    betap_b ph1 ph1b  vdd vss tgate
+XBEno   o2n    betan_b ph1 ph1b  vdd vss tgate
+XBEps   g2p    betap_b ph2       vss     vgsw
+XBEns   g2n    betan_b ph2       vss     vgsw
+
+* I12: samples the first integrator in ph1, into C2 in ph2
+XI12pi  o1p    i12p_b ph1  ph1b  vdd vss tgate
+XI12ni  o1n    i12n_b ph1  ph1b  vdd vss tgate
+XI12pc  vcmo   i12p_b ph2  ph2b  vdd vss tgate
+XI12nc  vcmo   i12n_b ph2  ph2b  vdd vss tgate
+XI12ps  vcmi   i12p_t ph1e vss           vgsw
+XI12ns  vcmi   i12n_t ph1e vss           vgsw
+XI12pg  g2p    i12p_t ph2e vss           vgsw
+XI12ng  g2n    i12n_t ph2e vss           vgsw
+
+* S22: damping in ph2
+XS22po  o2p    s22p_b ph2  ph2b  vdd vss tgate
+XS22no  o2n    s22n_b ph2  ph2b  vdd vss tgate
+XS22pc  vcmo   s22p_b ph1  ph1b  vdd vss tgate
+XS22nc  vcmo   s22n_b ph1  ph1b  vdd vss tgate
+XS22ps  vcmi   s22p_t ph1e vss           vgsw
+XS22ns  vcmi   s22n_t ph1e vss           vgsw
+XS22pg  g2p    s22p_t ph2e vss           vgsw
+XS22ng  g2n    s22n_t ph2e vss           vgsw
+
+* reset
+XR2pg   vcmi   g2p    int_rst vss        vgsw
+XR2ng   vcmi   g2n    int_rst vss        vgsw
+XR2o    o2p    o2n    int_rst int_rstb vdd vss tgate
+
+* ============================================================================
+* Resampler
+* ============================================================================
+* Cr samples the second integrator against VCMI in ph2 and is flipped
+* around the amplifier in ph1, so the output holds the end-of-ph2 value
+* through ph1 and sits at common mode in ph2.
+XCRps   o2p    crp_b  ph2  ph2b  vdd vss tgate
+XCRns   o2n    crn_b  ph2  ph2b  vdd vss tgate
+XCRpf   outp   crp_b  ph1  ph1b  vdd vss tgate
+XCRnf   outn   crn_b  ph1  ph1b  vdd vss tgate
+XCRpg   vcmi   g3p    ph2e       vss     vgsw
+XCRng   vcmi   g3n    ph2e       vss     vgsw
+XCRo    outp   outn   ph2  ph2b  vdd vss tgate
+
+.ends section
+
+* ============================================================================
+* Section 1: switches, amplifiers and capacitor array 1
+* ============================================================================
+.subckt section1 vdd vss inp inn outp outn
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
+Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
++ g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
+Xcaps
++ g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
++ g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
++ g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
++ g3p crp_b g3n crn_b caparray1
+.ends section1
+
+* ============================================================================
+* Section 2: switches, amplifiers and capacitor array 2
+* ============================================================================
+.subckt section2 vdd vss inp inn outp outn
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
+Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
++ g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
+Xcaps
++ g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
++ g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
++ g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
++ g3p crp_b g3n crn_b caparray2
+.ends section2

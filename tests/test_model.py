@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# test_model.py  charge-level section model and capacitor arrays
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from hogback import caparray, design, measure, section
+
+FS = 60e3
+PERIODS = 1200
+
+
+def gain_db(freq, switched=True, staircase=False, sections=None):
+    sections = sections or [design.capacitors(1), design.capacitors(2)]
+    end_ph1, end_ph2 = section.clock_times(PERIODS, FS)
+    vin1 = np.sin(2 * math.pi * freq * end_ph1)
+    vin2 = vin1 if staircase else np.sin(2 * math.pi * freq * end_ph2)
+    out = section.cascade(sections, vin1, vin2, switched_feedin=switched)
+    (amplitude,), _ = measure.fit_tones(end_ph1[PERIODS // 2:], out[PERIODS // 2:], [freq])
+    return measure.db(amplitude)
+
+
+def test_coefficients():
+    k = design.coefficients()
+    assert k.sigma == pytest.approx(0.052408, abs=1e-6)
+    assert k.g1 == pytest.approx(0.0029577, abs=1e-7)
+    assert k.s22 == pytest.approx(0.159624, abs=1e-6)
+    assert k.n02 * k.alpha / (k.alpha + k.beta) == pytest.approx(k.g1, rel=1e-12)
+
+
+def test_cascade_gain_at_1k():
+    assert gain_db(1e3) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_cascade_rejection_at_4k():
+    assert -gain_db(4e3) == pytest.approx(48.7, abs=0.05)
+
+
+def test_dc_gain_is_unity():
+    out = section.cascade([design.capacitors(1), design.capacitors(2)], np.ones(600))
+    assert out[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_one_section_inverts():
+    out = section.simulate(design.capacitors(1), np.ones(600))
+    assert out[-1] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_continuous_input_equals_staircase():
+    continuous = gain_db(1e3)
+    staircase = gain_db(1e3, switched=False, staircase=True)
+    assert continuous == pytest.approx(staircase, abs=0.02)
+
+
+def test_unswitched_feedin_with_continuous_input_is_off():
+    assert gain_db(1e3, switched=False) == pytest.approx(-6.23, abs=0.02)
+
+
+def test_unswitched_feedin_needs_ph2_input():
+    with pytest.raises(ValueError):
+        section.simulate(design.capacitors(1), np.ones(10), switched_feedin=False)
+
+
+def test_section_two_is_section_one_doubled():
+    one, two = design.capacitors(1), design.capacitors(2)
+    for name in design.BRANCHES:
+        if name != "cr":
+            assert two[name] == pytest.approx(2 * one[name], rel=1e-12)
+
+
+def test_section_one_spread():
+    caps = design.capacitors(1)
+    assert min(caps.values()) == pytest.approx(1.0)
+    assert sum(caps.values()) - caps["cr"] == pytest.approx(60.7, abs=0.1)
+
+
+def test_pieces_keep_unit_perimeter_ratio():
+    side = caparray.UNIT_SIDE_UM
+    for units in (1.0575, 1.5, 1.9):
+        width, length = caparray.piece(units)
+        assert 2 * (width + length) / (width * length) == pytest.approx(4 / side, rel=5e-3)
+        assert caparray.unit_capacitance(width, length) / caparray.unit_capacitance(side, side) == \
+            pytest.approx(units, rel=1e-3)
+    with pytest.raises(ValueError):
+        caparray.piece(0.5)
+
+
+def test_built_arrays_match_design():
+    for smallest in (1, 2):
+        caps = design.capacitors(smallest)
+        built = caparray.built(caps)
+        for name in caps:
+            assert built[name] == pytest.approx(caps[name], rel=1e-3)
+
+
+def test_built_response_within_budget():
+    sections = [caparray.built(design.capacitors(1)), caparray.built(design.capacitors(2))]
+    assert gain_db(1e3, sections=sections) == pytest.approx(-6.02, abs=0.02)
