@@ -8,6 +8,7 @@
 * clock: runs while clk_run is high, else held at clk_hold
 Vosc  osc 0 pulse(0 {vdrv_level} 0 2n 2n {0.5/fclk-2n} {1/fclk})
 Xclk  clk_hold osc clk_run 0 0 vdrv vdrv clk sky130_fd_sc_hd__mux2_1
+Cclkw clk 0 0.2p
 Xen   en_src 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
 * device under test and its load

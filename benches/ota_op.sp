@@ -65,22 +65,27 @@ iboff    iboff   vss  0
 
 .control
 set num_threads=1
-save v(vddon) v(inp) v(outp) v(outn) v(xon.xota.tail) v(xon.cmc) v(xon.vbref) von#branch voff#branch
+save v(vddon) v(inp) v(outp) v(xon.xota.tail) v(xon.cmc) v(xon.vbref) von#branch voff#branch
 tran 10n 60u
-meas tran vin_cm   avg v(inp) from=50u to=60u
-meas tran tail_v   avg v(xon.xota.tail) from=50u to=60u
-meas tran out_cm   avg v(outp) from=50u to=60u
-meas tran cmc_v    avg v(xon.cmc) from=50u to=60u
-meas tran vbref_v  avg v(xon.vbref) from=50u to=60u
-meas tran ion      avg von#branch from=26.667u to=60u
-meas tran ioff     avg voff#branch from=26.667u to=60u
+
+* bias point over the last cycle
+meas tran vdd_v     avg v(vddon)          from=43.333u to=60u
+meas tran vin_cm    avg v(inp)            from=43.333u to=60u
+meas tran tail_v    avg v(xon.xota.tail)  from=43.333u to=60u
+meas tran out_cm    avg v(outp)           from=43.333u to=60u
+meas tran cmc_v     avg v(xon.cmc)        from=43.333u to=60u
+meas tran vbref_v   avg v(xon.vbref)      from=43.333u to=60u
+
+* supply currents after the preset cycle
+meas tran ion       avg von#branch        from=26.667u to=60u
+meas tran ioff      avg voff#branch       from=26.667u to=60u
+
 let pair_vsg_v = tail_v-vin_cm
-meas tran vdd_v    avg v(vddon) from=50u to=60u
 let tail_vsd_v = vdd_v-tail_v
-let idd_on_ua = -ion*1e6
-let idd_off_na = -ioff*1e9
 let out_cm_v = out_cm
 let cmc_minus_vbref_mv = (cmc_v-vbref_v)*1e3
+let idd_on_ua = -ion*1e6
+let idd_off_na = -ioff*1e9
 print pair_vsg_v tail_vsd_v out_cm_v cmc_minus_vbref_mv idd_on_ua idd_off_na
 .endc
 

@@ -7,8 +7,8 @@ response: gain at 1 kHz and 4 kHz against the DC gain
 * ============================================================================
 * Stimulus
 * ============================================================================
-* +D until 3 ms, -D after, with both tones throughout; the post fits each
-* half over its last millisecond.
+* A step of D and both tones from the start; the post fits the last
+* millisecond, 3.1 ms after the release of the integrators.
 .param vdd=1.8 fclk=60k vdrv_level={vdd}
 .param d=0.2 a1k=0.2 a4k=0.4
 Vdd   vdd  0 {vdd}
@@ -18,11 +18,11 @@ Vrun  clk_run  0 {vdd}
 Vhold clk_hold 0 0
 
 Vcm   cm   0 {vdd/2}
-Vdp   dp   cm pwl(0 {d/2} 3m {d/2} 3.002m {-d/2})
+Vdp   dp   cm {d/2}
 V1p   t1p  dp sin(0 {a1k/2} 1k)
 V4p   t4p  t1p sin(0 {a4k/2} 4k)
 Rsp   t4p  inp 1k
-Vdn   dn   cm pwl(0 {-d/2} 3m {-d/2} 3.002m {d/2})
+Vdn   dn   cm {-d/2}
 V1n   t1n  dn sin(0 {-a1k/2} 1k)
 V4n   t4n  t1n sin(0 {-a4k/2} 4k)
 Rsn   t4n  inn 1k
@@ -30,7 +30,7 @@ Rsn   t4n  inn 1k
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 20n 6m 0 100n
+tran 20n 3.3m 0 100n
 let vout = v(outp) - v(outn)
 wrdata response.txt v(clk) vout
 .endc

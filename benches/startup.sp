@@ -97,11 +97,19 @@ while k < 4
   let iberr = abs(ib/ibfin - 1)
   let voerr = abs(v(vcmo) - vofin)
   let vierr = abs(v(vcmi) - vifin)
+  let tib = tp
+  let tvo = tp
+  let tvi = tp
   meas tran tib when iberr=0.02 cross=last from=$&tp to=$&t1
   meas tran tvo when voerr=1m cross=last from=$&tp to=$&t1
   meas tran tvi when vierr=1m cross=last from=$&tp to=$&t1
   let bias_settle_us = max(tib - t0, 0)*1e6
   let vref_settle_us = max(max(tvo, tvi) - t0, 0)*1e6
+
+* a mirror current outside its working range has not settled in this case
+  if (ibfin < 0.5u) | (ibfin > 2u)
+    let bias_settle_us = (t1 - t0)*1e6
+  end
   echo "bias_settle_us = $&bias_settle_us"
   echo "vref_settle_us = $&vref_settle_us"
   if k > 0
@@ -117,6 +125,8 @@ end
 * ============================================================================
 meas tran tokramp when v(bias_ok)=0.9 rise=1 from=0 to=20u
 meas tran bias_ok_vdd find v(vddb) at=tokramp
+meas tran vcmo_v find v(vcmo) at=59.5u
+meas tran vcmi_v find v(vcmi) at=59.5u
 meas tran ib_ua find ib at=59.5u
 meas tran bias_idd_ua find idd_bias at=59.5u
 meas tran vref_idd_ua find idd_vref at=59.5u

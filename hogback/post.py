@@ -10,16 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
-from hogback import measure
+from hogback import design, measure, section
 
 FCLK = 60e3
 
-# stimulus of response.sp and dcgain.sp, differential volts
+# stimulus of response.sp and dcgain.sp, differential volts and seconds
 STEP = 0.2
 TONES = {1000.0: 0.2, 4000.0: 0.4}
-RESPONSE_SWITCH = 3e-3
-RESPONSE_WINDOWS = ((2e-3, 3e-3), (5e-3, 6e-3))
-DCGAIN_WINDOWS = ((1.2e-3, 1.5e-3), (2.7e-3, 3.0e-3))
+RESPONSE_WINDOW = (2.3e-3, 3.3e-3)
+DCGAIN_SWITCH = 1.7e-3
+DCGAIN_FIT_FROM = 1.0e-3
 
 
 def _window(instants, values, start, stop):
@@ -30,26 +30,53 @@ def _window(instants, values, start, stop):
 
 
 def response(time, clock, vout, vdd):
-    """Gain at 1 kHz and rejection at 4 kHz, both against the DC gain."""
+    """Gain at 1 kHz and rejection at 4 kHz, both against the DC gain.
+
+    The input is a step of STEP with both tones, so the constant term of the
+    fit is the DC output. The channel is symmetric in a run without mismatch,
+    so its offset is not removed here.
+    """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     freqs = list(TONES)
-    fits = [measure.fit_tones(*_window(instants, samples, *window), freqs) for window in RESPONSE_WINDOWS]
-    dc_gain = (fits[0][1] - fits[1][1]) / (2 * STEP)
-    amplitudes = [np.mean([fit[0][k] for fit in fits]) / TONES[freq] for k, freq in enumerate(freqs)]
-    dc_db = measure.db(dc_gain)
+    amplitudes, constant = measure.fit_tones(*_window(instants, samples, *RESPONSE_WINDOW), freqs)
+    dc_db = measure.db(constant / STEP)
+    gains = [amplitude / TONES[freq] for amplitude, freq in zip(amplitudes, freqs)]
     return {
         "dc_gain_db": dc_db,
-        "gain_1k_db": measure.db(amplitudes[0]) - dc_db,
-        "reject_4k_db": dc_db - measure.db(amplitudes[1]),
+        "gain_1k_db": measure.db(gains[0]) - dc_db,
+        "reject_4k_db": dc_db - measure.db(gains[1]),
     }
 
 
-def dcgain(time, clock, vout, vdd):
-    """DC gain from a +STEP and a -STEP input, which cancels the offset."""
+def ideal_output(instants, release, stimulus):
+    """The ideal channel's output at the given ph1 ends, from rest at release."""
+    after = instants > release
+    ideal = np.zeros(len(instants))
+    sections = [design.capacitors(1), design.capacitors(2)]
+    ideal[after] = section.cascade(sections, stimulus(instants[after]))
+    return ideal
+
+
+def dcgain(time, clock, vout, reset, vdd):
+    """DC gain from a +STEP and a -STEP input, fitted to the ideal response.
+
+    Samples from DCGAIN_FIT_FROM on are fitted as gain times the ideal
+    output plus an offset, so the offset cancels and the step transients
+    are part of the reference rather than an error.
+    """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
-    levels = [np.mean(_window(instants, samples, *window)[1]) for window in DCGAIN_WINDOWS]
-    return {"dc_gain_db": measure.db((levels[0] - levels[1]) / (2 * STEP)),
-            "offset_mv": 1e3 * (levels[0] + levels[1]) / 2}
+    releases = measure.edges(time, reset, vdd / 2, "fall")
+    if len(releases) != 1:
+        raise measure.MeasureError(f"expected one integrator release, saw {len(releases)}")
+    ideal = ideal_output(instants, releases[0], lambda t: np.where(t < DCGAIN_SWITCH, STEP, -STEP))
+    keep = instants > DCGAIN_FIT_FROM
+    if keep.sum() < 20:
+        raise measure.MeasureError("too few samples for the DC gain fit")
+    columns = np.column_stack([ideal[keep], np.ones(keep.sum())])
+    (gain, offset), *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
+    residual = samples[keep] - columns @ np.array([gain, offset])
+    return {"dc_gain_db": measure.db(gain), "offset_mv": 1e3 * offset,
+            "fit_residual_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2)))}
 
 
 WAKE_CM_MV = 10.0
@@ -95,12 +122,13 @@ def wake(time, columns, vdd):
     for number, (ready, start) in enumerate(((ready1, rises[0]), (ready1, rises[1]), (ready2, ramp_end)), 1):
         later = measure.edges(time, ready, vdd / 2, "rise")
         later = later[later > start - 2 / FCLK]
-        figures.append((f"ready_case{number}_cycles", (later[0] - start) * FCLK if len(later) else -1))
+        if len(later):
+            figures.append((f"ready_case{number}_cycles", (later[0] - start) * FCLK))
     return figures
 
 
 BENCHES = {"response": response, "dcgain": dcgain}
-COLUMNS = {"response": 2, "dcgain": 2, "wake": 10}
+COLUMNS = {"response": 2, "dcgain": 3, "wake": 10}
 
 
 def main(argv):

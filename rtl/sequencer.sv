@@ -31,6 +31,7 @@ module sequencer (
     localparam logic [3:0] RUN_4   = 4'b0010;
     localparam logic [3:0] READY   = 4'b0110;
 
+    logic       clk_core;
     logic       reset_b;
     logic [1:0] sync;
     logic       running;
@@ -41,10 +42,15 @@ module sequencer (
     logic       preset_raw;
     logic       hold_raw;
 
+    // Clock buffer
+    // Every flop and the gate take one buffered edge, so a slow clock at
+    // the pin cannot reach the flops at different thresholds.
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_core));
+
     // Asynchronous reset, synchronous release
     assign reset_b = en & bias_ok;
 
-    always_ff @(posedge clk or negedge reset_b)
+    always_ff @(posedge clk_core or negedge reset_b)
         if (!reset_b) sync <= 2'b00;
         else          sync <= {sync[0], 1'b1};
 
@@ -64,7 +70,7 @@ module sequencer (
             default: state_next = SETTLE;
         endcase
 
-    always_ff @(posedge clk or negedge reset_b)
+    always_ff @(posedge clk_core or negedge reset_b)
         if (!reset_b)     state <= SETTLE;
         else if (running) state <= state_next;
 
@@ -75,7 +81,7 @@ module sequencer (
     assign ready       = ~state[3] & state[2] & state[1];
 
     // Clock gate
-    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(running), .GCLK(gclk_raw));
+    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk_core), .GATE(running), .GCLK(gclk_raw));
 
     // Drivers
     sky130_fd_sc_hd__buf_4 drive_gclk          (.A(gclk_raw),     .X(gclk));

@@ -38,6 +38,7 @@ xp1b   nbias    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2    l
 xp2a   pbias    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xp2b   pbias    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
+* wire estimate
 cw_pbias pbias  vss      5f
 cw_nbias nbias  vss      10f
 
@@ -75,7 +76,7 @@ xo6    ibias6   nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=10   l
 * ============================================================================
 * Supply-good reference current
 * ============================================================================
-* two vgs plus a small ptat drop set the threshold near 1.5 V at every corner
+* two vgs plus a small ptat drop put the threshold between 1.42 and 1.58 V
 xgsw   gtop     enb      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.25 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xg1    gtop     g1       vss      sky130_fd_pr__res_high_po_0p35 l=69
 xg2    g1       g2       vss      sky130_fd_pr__res_high_po_0p35 l=69
@@ -114,8 +115,9 @@ xcbnl2 cbl      senslo   vss      vss      sky130_fd_pr__nfet_01v8      w=2    l
 xcbclp running  enb      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * a dead core holds running low, because at low supply both mirrors are off
-xcbdead running  start    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcbdead running start    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* wire estimate
 cw_running running vss   2f
 
 * ============================================================================

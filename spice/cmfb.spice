@@ -22,6 +22,9 @@ xrefreshn refreshctln        refreshoutn        sky130_fd_pr__cap_mim_m3_1 w=6.9
 * Switches, positive side
 * ----------------------------------------------------------------------------
 
+* Small lvt transmission gates serve the output-side plates near vcmo.
+* Plain nfet_01v8 serves cmc and vbref, which stay below 1 V at every corner.
+
 * sense plates to the loop, closed unless hold or preset
 xsopn1    outp               holdb    senseoutp_n        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xsopn2    senseoutp_n        presetb  senseoutp          vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
