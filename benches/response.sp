@@ -8,9 +8,9 @@ response: gain at 1 kHz and 4 kHz against the DC gain
 * Stimulus
 * ============================================================================
 * A step of D and both tones from the start; the post fits the last
-* millisecond, 3.1 ms after the release of the integrators.
+* millisecond, 1.7 ms after the release of the integrators.
 .param vdd=1.8 fclk=60k vdrv_level={vdd}
-.param d=0.2 a1k=0.2 a4k=0.4
+.param d=0.1 a1k=0.2 a4k=0.4
 Vdd   vdd  0 {vdd}
 Vdrv  vdrv 0 {vdd}
 Ven   en_src 0 pwl(0 0 20u 0 22u {vdd})
@@ -30,7 +30,7 @@ Rsn   t4n  inn 1k
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 20n 3.3m 0 100n
+tran 20n 2.8m 0 100n
 let vout = v(outp) - v(outn)
 wrdata response.txt v(clk) vout
 .endc

@@ -113,6 +113,7 @@ while k < 4
   echo "bias_settle_us = $&bias_settle_us"
   echo "vref_settle_us = $&vref_settle_us"
   if k > 0
+    let tok = t1
     meas tran tok when v(bias_ok)=0.9 rise=1 from=$&t0 to=$&t1
     let bias_ok_us = (tok - t0)*1e6
     echo "bias_ok_us = $&bias_ok_us"

@@ -7,7 +7,7 @@ wake: clock cycles from enable to a settled output, three wake cases
 * Stimulus
 * ============================================================================
 * Channel 1: supply ramp in 20 us with en low, enable at 60 us (case 1),
-* power-down from 0.7 ms to 1.7 ms with the clock held high, enable again
+* power-down from 0.5 ms to 1.5 ms with the clock held high, enable again
 * (case 2). Channel 2: supply ramp over 2 ms with en already high (case 3).
 * Inputs sit at common mode through 1 kOhm.
 .param vdd=1.8 fclk=60k
@@ -16,11 +16,11 @@ Vdd2  vdd2 0 pwl(0 0 2m {vdd})
 Vdrv  vdrv 0 {vdd}
 
 Vosc  osc 0 pulse(0 {vdd} 0 2n 2n {0.5/fclk-2n} {1/fclk})
-Vrun  clk_run  0 pwl(0 {vdd} 0.705m {vdd} 0.707m 0 1.68m 0 1.682m {vdd})
+Vrun  clk_run  0 pwl(0 {vdd} 0.505m {vdd} 0.507m 0 1.48m 0 1.482m {vdd})
 Vhold clk_hold 0 {vdd}
 Xclk1 clk_hold osc clk_run 0 0 vdrv vdrv clk1 sky130_fd_sc_hd__mux2_1
 Xclk2 osc 0 0 vdrv vdrv clk2 sky130_fd_sc_hd__buf_4
-Ven1  en1_src  0 pwl(0 0 60u 0 62u {vdd} 0.7m {vdd} 0.702m 0 1.7m 0 1.702m {vdd})
+Ven1  en1_src  0 pwl(0 0 60u 0 62u {vdd} 0.5m {vdd} 0.502m 0 1.5m 0 1.502m {vdd})
 Xen1  en1_src  0 0 vdrv vdrv en1 sky130_fd_sc_hd__buf_2
 Ven2  en2_src  0 {vdd}
 Xen2  en2_src  0 0 vdrv vdrv en2 sky130_fd_sc_hd__buf_2
@@ -50,7 +50,7 @@ save v(clk1) v(clk2) v(en1) v(vdd2) v(outp1) v(outn1) v(outp2) v(outn2) v(ready1
 + v(xdut1.int_rst) v(xdut1.xs1.g1p) v(xdut1.xs1.g1n) v(xdut1.xs1.o1p) v(xdut1.xs1.o1n)
 + v(xdut1.xs1.g2p) v(xdut1.xs1.g2n) v(xdut1.xs1.xcore.o2p) v(xdut1.xs1.xcore.o2n)
 + v(xdut1.xs1.g3p) v(xdut1.xs1.g3n) v(xdut1.mid_p) v(xdut1.mid_n)
-tran 20n 2.5m 0 100n
+tran 20n 2.3m 0 100n
 wrdata wake.txt v(clk1) v(en1) v(outp1) v(outn1) v(clk2) v(vdd2) v(outp2) v(outn2) v(ready1) v(ready2)
 let int1_in_cm  = (v(xdut1.xs1.g1p) + v(xdut1.xs1.g1n)) / 2
 let int1_out_cm = (v(xdut1.xs1.o1p) + v(xdut1.xs1.o1n)) / 2

@@ -16,10 +16,13 @@ FCLK = 60e3
 
 # stimulus of response.sp and dcgain.sp, differential volts and seconds
 STEP = 0.2
+RESPONSE_STEP = 0.1
 TONES = {1000.0: 0.2, 4000.0: 0.4}
-RESPONSE_WINDOW = (2.3e-3, 3.3e-3)
-DCGAIN_SWITCH = 1.7e-3
-DCGAIN_FIT_FROM = 1.0e-3
+RESPONSE_WINDOW = (1.8e-3, 2.8e-3)
+DCGAIN_SWITCH = 1.1e-3
+DCGAIN_FIT_FROM = 0.6e-3
+# relative change of C1 and S22 for the two dynamic columns of the fit
+DCGAIN_NUDGE = 1e-3
 
 
 def _window(instants, values, start, stop):
@@ -32,14 +35,14 @@ def _window(instants, values, start, stop):
 def response(time, clock, vout, vdd):
     """Gain at 1 kHz and rejection at 4 kHz, both against the DC gain.
 
-    The input is a step of STEP with both tones, so the constant term of the
+    The input is a step of RESPONSE_STEP with both tones, so the constant term of the
     fit is the DC output. The channel is symmetric in a run without mismatch,
     so its offset is not removed here.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     freqs = list(TONES)
     amplitudes, constant = measure.fit_tones(*_window(instants, samples, *RESPONSE_WINDOW), freqs)
-    dc_db = measure.db(constant / STEP)
+    dc_db = measure.db(constant / RESPONSE_STEP)
     gains = [amplitude / TONES[freq] for amplitude, freq in zip(amplitudes, freqs)]
     return {
         "dc_gain_db": dc_db,
@@ -48,11 +51,16 @@ def response(time, clock, vout, vdd):
     }
 
 
-def ideal_output(instants, release, stimulus):
-    """The ideal channel's output at the given ph1 ends, from rest at release."""
+def ideal_output(instants, release, stimulus, nudge=None):
+    """The ideal channel's output at the given ph1 ends, from rest at release.
+
+    nudge names a branch whose capacitors are scaled by 1 + DCGAIN_NUDGE.
+    """
     after = instants > release
     ideal = np.zeros(len(instants))
     sections = [design.capacitors(1), design.capacitors(2)]
+    if nudge:
+        sections = [dict(caps, **{nudge: caps[nudge] * (1 + DCGAIN_NUDGE)}) for caps in sections]
     ideal[after] = section.cascade(sections, stimulus(instants[after]))
     return ideal
 
@@ -61,21 +69,24 @@ def dcgain(time, clock, vout, reset, vdd):
     """DC gain from a +STEP and a -STEP input, fitted to the ideal response.
 
     Samples from DCGAIN_FIT_FROM on are fitted as gain times the ideal
-    output plus an offset, so the offset cancels and the step transients
-    are part of the reference rather than an error.
+    output, plus two columns for a small shift of the poles (C1 and S22
+    nudged), plus an offset. The pole columns settle to zero, so the gain is
+    the DC gain, and the step transients need not have died out.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     releases = measure.edges(time, reset, vdd / 2, "fall")
     if len(releases) != 1:
         raise measure.MeasureError(f"expected one integrator release, saw {len(releases)}")
-    ideal = ideal_output(instants, releases[0], lambda t: np.where(t < DCGAIN_SWITCH, STEP, -STEP))
+    stimulus = lambda t: np.where(t < DCGAIN_SWITCH, STEP, -STEP)
+    ideal = ideal_output(instants, releases[0], stimulus)
+    shifts = [ideal_output(instants, releases[0], stimulus, name) - ideal for name in ("c1", "s22")]
     keep = instants > DCGAIN_FIT_FROM
     if keep.sum() < 20:
         raise measure.MeasureError("too few samples for the DC gain fit")
-    columns = np.column_stack([ideal[keep], np.ones(keep.sum())])
-    (gain, offset), *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
-    residual = samples[keep] - columns @ np.array([gain, offset])
-    return {"dc_gain_db": measure.db(gain), "offset_mv": 1e3 * offset,
+    columns = np.column_stack([ideal[keep], *(shift[keep] for shift in shifts), np.ones(keep.sum())])
+    solution, *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
+    residual = samples[keep] - columns @ solution
+    return {"dc_gain_db": measure.db(solution[0]), "offset_mv": 1e3 * solution[-1],
             "fit_residual_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2)))}
 
 

@@ -1,0 +1,119 @@
+=====================================
+Hogback-Crossover Lowpass Channel
+=====================================
+
+1. Description
+==============
+
+The channel is a fourth-order Linkwitz-Riley lowpass of 1 kHz for a 60 kHz
+switched-capacitor band-split network, fully differential at 1.8 V in SKY130.
+Two modified Fleischer-Laker type-F biquads are placed in cascade. Each is a
+Butterworth section with a Q of 0.707, bilinear and prewarped, whose second
+integrator is a Qiuting integrator so that the capacitor spread stays near
+the square root of the plain type-F value. A flip-around resampler after each
+section samples the second integrator at the end of ph2 and holds it through
+ph1, so each section takes its input and gives its output in ph1. The input
+plate of the feed-in capacitor N02 C2 is switched on ph1e only, so a
+continuous input gives exactly the response of a held one.
+
+In power-down the integrating capacitors are held in reset and the
+common-mode feedback capacitors are isolated with their operating charge.
+The wake-up sequencer presets those capacitors for one cycle, closes the
+common-mode loop on the reset integrators for one cycle and then releases the
+integrators on a ph2-to-ph1 boundary.
+
+2. Pins
+=======
+
+The channel's pins are listed below.
+
+=========  =========  ==========================================================
+Pin        Direction  Function
+=========  =========  ==========================================================
+vdd, vss   supply     1.62 to 1.98 V
+inp, inn   input      differential input, common mode VDD/2
+outp, outn output     differential output, common mode VDD/2, valid in ph1
+clk        input      60 kHz clock, ph1 while high
+en         input      enable, asynchronous
+ready      output     high from the ninth clock cycle after enable
+=========  =========  ==========================================================
+
+3. Timing
+=========
+
+ph1 is ``clk`` high. The output is valid from 4 us after the rising edge of
+``clk`` until its falling edge, and returns to common mode in ph2, when the
+resampler samples the next value. A user samples the output at or just before
+the falling edge of ``clk``. The input is sampled at the end of ph1 (shortly
+after the falling edge of ``clk``) and may change at any time.
+
+The sequence after ``en`` rises is given below in cycles of ``clk``. The
+sequencer's reset is ``en`` AND ``bias_ok``, where ``bias_ok`` is high only
+while the beta multiplier runs and the supply is above the supply-good
+threshold (1.48 V at tt, 1.57 V at ss_cold, 1.41 V at ff_hot, bench
+``startup``).
+
+=====  ====================================================================
+Cycle  Action
+=====  ====================================================================
+0      bias and references start
+1, 2   reset release synchronised, clock gate closed
+3      gated clock runs, integrators in reset, CMFB capacitors preset
+4      preset released, CMFB loop closed on the reset integrators
+5      integrators released on a rising edge of ``clk``
+9      ``ready`` asserted
+=====  ====================================================================
+
+4. Characteristics
+==================
+
+The figures below come from ngspice runs of the schematic (no block is drawn
+yet) with the kit's models, at tt (1.8 V, 27 C) unless a corner is named.
+Each row names its bench. The limits are the specification's.
+
+CHARACTERISTICS_TABLE
+
+5. Design
+=========
+
+5.1 Capacitors
+--------------
+
+The branch capacitors of one side are given below in units of 0.1 pF
+(cap_mim_m3_1, one instance per unit). Section 2 is section 1 scaled by two
+for a lower kT/C noise. A fractional branch takes one piece of one to two
+units drawn with the unit's perimeter-to-area ratio. The values come from
+``hogback/design.py``.
+
+=========  =========  =========
+Branch     Section 1  Section 2
+=========  =========  =========
+C1         13.889     27.779
+S01, S21   1          2
+C2, beta   18.388     36.775
+N02        1          2
+alpha      1.058      2.115
+I12        3.021      6.043
+S22        2.935      5.870
+Cr         4          4
+=========  =========  =========
+
+The charge-level model of ``hogback/section.py`` gives -6.021 dB at 1 kHz and
+48.68 dB of rejection at 4 kHz for the cascade, and -6.230 dB at 1 kHz if the
+feed-in capacitor were left unswitched with a continuous input.
+
+5.2 Amplifier
+-------------
+
+Every position uses one amplifier: a two-stage Miller-compensated OTA with a
+pfet_01v8_lvt input pair in its own well, 9.7 uA at tt, with a switched-
+capacitor common-mode feedback of 0.2 pF sense and 0.1 pF refresh
+capacitors a side.
+
+6. Verification
+===============
+
+The sign-off configuration is ``signoff/lowpass.toml``. Its benches run at
+tt, ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 85 C,
+low passives). ``dcgain`` runs eight fixed-seed mismatch samples at tt. Rows
+not yet met and parts not yet built are listed in ``signoff/pending``.
