@@ -11,7 +11,7 @@ CORNER   ?= tt
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays test signoff check clean
+.PHONY: all build setup arrays test signoff check plots clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -51,6 +51,10 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+plots: setup
+	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
+	$(PYTHON) -m hogback.plots doc/img
 
 clean:
 	rm -rf build spec

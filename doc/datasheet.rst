@@ -102,6 +102,14 @@ The charge-level model of ``hogback/section.py`` gives -6.021 dB at 1 kHz and
 48.68 dB of rejection at 4 kHz for the cascade, and -6.230 dB at 1 kHz if the
 feed-in capacitor were left unswitched with a continuous input.
 
+The response and the step response of the ideal charge-level model are
+plotted below. They are model curves, written by ``make plots``
+(``hogback/plots.py``), not transistor simulations.
+
+.. image:: img/response_model.png
+
+.. image:: img/step_model.png
+
 5.2 Amplifier
 -------------
 

@@ -104,12 +104,15 @@ below.
    * - S1
      - A 5 mV offset of the first amplifier leaves about 8 mV of differential
        output at cycle 20, which a wake bench without mismatch never sees.
-     - Open and listed in ``signoff/pending``.
+     - Open. The ``wake`` bench runs without mismatch and reads its final
+       value 0.8 ms after enable, so it cannot see this case yet. Listed in
+       ``signoff/pending`` as ``wake_mismatch``.
    * - S2
      - A slow supply ramp with ``en`` high completes the sequence before the
        amplifiers have headroom.
-     - ``bias_ok`` includes a supply-good condition, and bench ``wake`` case
-       3 ramps the supply over 2 ms.
+     - ``bias_ok`` includes a supply-good condition (1.48 V at tt, 1.57 V at
+       ss_cold, 1.41 V at ff_hot, bench ``startup``), and bench ``wake``
+       case 3 ramps the supply over 2 ms with ``en`` high.
    * - S3
      - The valid instant of the output is not defined at the pins.
      - ph1 is ``clk`` high, the output is valid from 4 us after the rising

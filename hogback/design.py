@@ -77,6 +77,21 @@ def capacitors(smallest_units=1, fs=FS, f0=F0):
     return {name: units[name] for name in BRANCHES}
 
 
+def cascade_response_db(freqs, fs=FS, f0=F0):
+    """Gain of the ideal two-section channel at the end of ph1, in dB.
+
+    Each section is the bilinear Butterworth lowpass with the resampler's
+    delay and a sign inversion, as the charge-level model gives it.
+    """
+    import numpy as np
+
+    k = coefficients(fs, f0)
+    zi = np.exp(-2j * np.pi * np.asarray(freqs, dtype=float) / fs)
+    den = (k.s22 + 1) + (k.i12 * k.s21 - k.s22 - 2) * zi + zi ** 2
+    one = -k.g1 * (zi ** 2 + 2 * zi + 1) / den * zi
+    return 20 * np.log10(np.abs(one * one))
+
+
 if __name__ == "__main__":
     k = coefficients()
     print(k)

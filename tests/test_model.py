@@ -99,3 +99,8 @@ def test_built_arrays_match_design():
 def test_built_response_within_budget():
     sections = [caparray.built(design.capacitors(1)), caparray.built(design.capacitors(2))]
     assert gain_db(1e3, sections=sections) == pytest.approx(-6.02, abs=0.02)
+
+
+def test_z_domain_matches_charge_model():
+    for freq in (200.0, 1e3, 4e3):
+        assert design.cascade_response_db([freq])[0] == pytest.approx(gain_db(freq), abs=0.01)

@@ -71,7 +71,13 @@ The repository is laid out as follows.
 
 ## 5. Simulation Cost
 
-A whole-channel transient at tt runs at about CPU_PER_MS CPU-minutes per
-simulated millisecond on this machine, with about POINTS_PER_PERIOD time points
-per clock period (ngspice 45, one thread, `trtol=1`). The long benches set
-`minutes` from that figure.
+A whole-channel transient at tt (1 ms with a 1 kHz tone, ngspice 45, one
+thread, `trtol=1`, nothing else running) took 636 s of analysis time, so about
+10.6 CPU-minutes per simulated millisecond, with 32,667 time points over 60
+clock periods (545 points a period). The same run with ngspice's default
+`trtol` took 214 s but is not used, because the sequencer's flops then lose
+state (Design Notes, section 2). With eight runs sharing the machine a
+run takes about 40 % longer. The long benches set `minutes` from these
+figures, and their simulated times are 2.8 ms (`response`), 2.0 ms for each of
+eight samples (`dcgain`), 2.3 ms for two channels (`wake`) and 1.5 ms
+(`power`).
