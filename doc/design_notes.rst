@@ -43,3 +43,26 @@ With the start-up device disabled, the ``startup`` bench's settling search
 found no crossing and ngspice kept the previous case's value. The bench now
 reports the whole case window as the settling time whenever the final mirror
 current lies outside 0.5 to 2 uA, and presets each search to its window.
+
+4. Reset Residue With Mismatch
+==============================
+
+The first ``dcgain`` run with eight mismatch samples at tt read -0.75 dB in
+one sample, and its fit left 1.1 mV of residual. In that sample the output
+read -212 mV at the first ph1 after the integrators were released, with the
+input at +0.1 V a side. During reset the amplifier inputs are tied to VCMI and
+its outputs are shorted by a transmission gate, so the amplifier is open loop.
+Its offset drives its output current through the shorting switch, and the
+drop is stored on the integrating capacitors, so the filter starts from a
+state far from rest. The DC gain fit had taken the filter to start from rest.
+
+The measurement was fixed first. The fit now carries eight more columns, the
+ideal channel's responses to an impulse at each of the first ph1 ends after
+release, which span every state the reset can leave. On the same eight
+waveforms the residual fell to 0.02 to 0.04 mV and the DC gain to within
++0.01 to +0.07 dB. The circuit itself is not fixed yet. The stored state
+must decay through the filter's own poles, so a channel with mismatch cannot
+meet the wake row, and that case is listed in ``signoff/pending``. Isolating
+each integrating capacitor from its amplifier during reset, with both plates
+on the references, would keep the amplifier's open-loop state out of the
+capacitors.

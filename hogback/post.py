@@ -65,13 +65,30 @@ def ideal_output(instants, release, stimulus, nudge=None):
     return ideal
 
 
+def free_responses(instants, release, count=8):
+    """The ideal channel's response to a unit impulse at each of the first
+    ph1 ends after release. Together they span every initial state of the
+    two sections, so a fit can absorb whatever charge the reset left."""
+    after = np.nonzero(instants > release)[0]
+    sections = [design.capacitors(1), design.capacitors(2)]
+    columns = []
+    for index in range(count):
+        impulse = np.zeros(len(after))
+        impulse[index] = 1.0
+        response = np.zeros(len(instants))
+        response[after] = section.cascade(sections, impulse)
+        columns.append(response)
+    return columns
+
+
 def dcgain(time, clock, vout, reset, vdd):
     """DC gain from a +STEP and a -STEP input, fitted to the ideal response.
 
     Samples from DCGAIN_FIT_FROM on are fitted as gain times the ideal
     output, plus two columns for a small shift of the poles (C1 and S22
-    nudged), plus an offset. The pole columns settle to zero, so the gain is
-    the DC gain, and the step transients need not have died out.
+    nudged), the free responses from any state left at release, and an
+    offset. The pole and free-response columns settle to zero, so the gain
+    is the DC gain, and no transient needs to have died out.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     releases = measure.edges(time, reset, vdd / 2, "fall")
@@ -80,10 +97,11 @@ def dcgain(time, clock, vout, reset, vdd):
     stimulus = lambda t: np.where(t < DCGAIN_SWITCH, STEP, -STEP)
     ideal = ideal_output(instants, releases[0], stimulus)
     shifts = [ideal_output(instants, releases[0], stimulus, name) - ideal for name in ("c1", "s22")]
+    free = free_responses(instants, releases[0])
     keep = instants > DCGAIN_FIT_FROM
-    if keep.sum() < 20:
+    if keep.sum() < 40:
         raise measure.MeasureError("too few samples for the DC gain fit")
-    columns = np.column_stack([ideal[keep], *(shift[keep] for shift in shifts), np.ones(keep.sum())])
+    columns = np.column_stack([ideal[keep], *(column[keep] for column in shifts + free), np.ones(keep.sum())])
     solution, *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
     residual = samples[keep] - columns @ solution
     return {"dc_gain_db": measure.db(solution[0]), "offset_mv": 1e3 * solution[-1],

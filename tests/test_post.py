@@ -96,6 +96,17 @@ def test_dcgain_tolerates_shifted_poles():
     assert post.dcgain(time, clock, vout, reset, VDD)["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=0.01)
 
 
+def test_dcgain_absorbs_charge_left_by_reset():
+    def value(t):
+        instants = np.unique(t)
+        ideal = post.ideal_output(instants, RELEASE, lambda s: np.where(s < post.DCGAIN_SWITCH, post.STEP, -post.STEP))
+        kick = post.free_responses(instants, RELEASE)[0] * -0.2
+        return np.interp(t, instants, 1.02 * ideal + kick)
+    time, clock, vout = waveform(2.0e-3, value)
+    reset = np.where(time < RELEASE - 0.25 / FCLK, VDD, 0.0)
+    assert post.dcgain(time, clock, vout, reset, VDD)["dc_gain_db"] == pytest.approx(20 * math.log10(1.02), abs=0.005)
+
+
 def test_dcgain_half_gain():
     assert post.dcgain(*dc_record(0.5, 0.0), VDD)["dc_gain_db"] == pytest.approx(-6.02, abs=0.01)
 
