@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # post.py  figures from the channel benches' waveforms
 # ----------------------------------------------------------------------------
-"""python3 -m hogback.post BENCH, run in the bench's run folder or with
-SIGNOFF_DIR set. Prints figures as 'name = value' lines."""
+"""python3 -m hogback.post BENCH [--case RUN], run in the bench's run folder
+or with SIGNOFF_DIR set. Prints figures as 'name = value' lines."""
 
 import os
 import sys
@@ -131,44 +131,58 @@ def wake_cycles(instants, outp, outn, start, stop):
     return int(np.ceil((times[first] - start) * FCLK - 1e-6))
 
 
-def wake(time, columns, vdd):
-    """Cycles for the three wake cases of wake.sp."""
-    clock1, enable1, outp1, outn1, clock2, supply2, outp2, outn2, ready1, ready2 = columns
-    instants1, _ = measure.read_ph1(time, clock1, clock1, vdd)
-    instants2, _ = measure.read_ph1(time, clock2, clock2, vdd)
-    sample = lambda instants, value: np.interp(instants, time, value)
-    rises = measure.edges(time, enable1, vdd / 2, "rise")
-    falls = measure.edges(time, enable1, vdd / 2, "fall")
-    if len(rises) != 2 or len(falls) != 1:
-        raise measure.MeasureError(f"expected two enables and one power-down, saw {len(rises)} and {len(falls)}")
-    ramp_end = time[np.nonzero(supply2 >= 0.995 * supply2.max())[0][0]]
-    cases = [(instants1, outp1, outn1, rises[0], falls[0]),
-             (instants1, outp1, outn1, rises[1], time[-1]),
-             (instants2, outp2, outn2, ramp_end, time[-1])]
+def wake(time, columns, vdd, case="12"):
+    """Cycles for the wake cases of one run of wake.sp.
+
+    Run "12" holds case 1 (enable after a supply ramp with en low) and case 2
+    (enable after a power-down that followed operation); run "3" holds case 3
+    (a slow supply ramp with en already high), counted from the end of the
+    ramp.
+    """
+    clock, enable, supply, outp, outn, ready = columns
+    instants, _ = measure.read_ph1(time, clock, clock, vdd)
+    sample = lambda value: np.interp(instants, time, value)
+    if case == "3":
+        starts = [time[np.nonzero(supply >= 0.995 * supply.max())[0][0]]]
+        stops = [time[-1]]
+    elif case == "12":
+        rises = measure.edges(time, enable, vdd / 2, "rise")
+        falls = measure.edges(time, enable, vdd / 2, "fall")
+        if len(rises) != 2 or len(falls) != 1:
+            raise measure.MeasureError(f"expected two enables and one power-down, saw {len(rises)} and {len(falls)}")
+        starts, stops = list(rises), [falls[0], time[-1]]
+    else:
+        raise measure.MeasureError(f"unknown wake run {case}")
     figures = []
-    for instants, outp, outn, start, stop in cases:
-        figures.append(("cycles", wake_cycles(instants, sample(instants, outp), sample(instants, outn), start, stop)))
-    for number, (ready, start) in enumerate(((ready1, rises[0]), (ready1, rises[1]), (ready2, ramp_end)), 1):
+    for start, stop in zip(starts, stops):
+        figures.append(("cycles", wake_cycles(instants, sample(outp), sample(outn), start, stop)))
         later = measure.edges(time, ready, vdd / 2, "rise")
-        later = later[later > start - 2 / FCLK]
+        later = later[(later > start - 2 / FCLK) & (later < stop)]
         if len(later):
-            figures.append((f"ready_case{number}_cycles", (later[0] - start) * FCLK))
+            figures.append(("ready_cycles", (later[0] - start) * FCLK))
     return figures
 
 
 BENCHES = {"response": response, "dcgain": dcgain}
-COLUMNS = {"response": 2, "dcgain": 3, "wake": 10}
+COLUMNS = {"response": 2, "dcgain": 3, "wake": 6}
 
 
 def main(argv):
+    case = "12"
+    if len(argv) == 3 and argv[1] == "--case":
+        argv, case = argv[:1], argv[2]
+        try:
+            case = f"{float(case):g}"
+        except ValueError:
+            raise SystemExit(f"the wake run must be a number, not {case}") from None
     if len(argv) != 1 or argv[0] not in COLUMNS:
-        raise SystemExit(f"usage: python3 -m hogback.post {{{','.join(COLUMNS)}}}")
+        raise SystemExit(f"usage: python3 -m hogback.post {{{','.join(COLUMNS)}}} [--case RUN]")
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     time, columns = measure.read_columns(folder / f"{bench}.txt", COLUMNS[bench])
     if bench == "wake":
-        figures = wake(time, columns, vdd)
+        figures = wake(time, columns, vdd, case)
     else:
         figures = BENCHES[bench](time, *columns, vdd).items()
     for name, value in figures:

@@ -167,3 +167,12 @@ def test_main_needs_a_known_bench(tmp_path, monkeypatch):
         post.main(["noise"])
     with pytest.raises(measure.MeasureError):
         post.main(["response"])
+
+
+def test_main_refuses_unknown_wake_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        post.main(["wake", "--case", "three"])
+    (tmp_path / "wake.txt").write_text("".join(f"{k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0\n" for k in range(10)))
+    with pytest.raises(measure.MeasureError):
+        post.main(["wake", "--case", "5"])
