@@ -71,7 +71,100 @@ The figures below come from ngspice runs of the schematic (no block is drawn
 yet) with the kit's models, at tt (1.8 V, 27 C) unless a corner is named.
 Each row names its bench. The limits are the specification's.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Gain at 1 kHz below DC gain
+     - -6.5 to -5.5 dB
+     - -5.83 dB
+     - -5.96 dB
+     - -5.78 dB
+     - ``response``
+   * - Output at 4 kHz below DC gain
+     - at least 44 dB, tt
+     - 48.61 dB
+     - 48.48 dB
+     - 48.50 dB
+     - ``response``
+   * - DC gain, eight mismatch samples
+     - -0.3 to 0.3 dB, tt
+     - +0.010 to +0.077 dB
+     - not run
+     - not run
+     - ``dcgain``
+   * - Output offset, eight mismatch samples
+     - none
+     - -12.3 to +34.0 mV
+     - not run
+     - not run
+     - ``dcgain``
+   * - Wake-up, cases 1 and 2
+     - at most 20 cycles
+     - WAKE_TT
+     - WAKE_SS
+     - WAKE_FF
+     - ``wake``
+   * - Wake-up after a 2 ms supply ramp
+     - at most 20 cycles
+     - RAMP_TT
+     - RAMP_SS
+     - RAMP_FF
+     - ``wake``
+   * - Amplifier DC gain, worst position
+     - at least 60 dB
+     - 80.6 dB
+     - 81.3 dB
+     - 79.4 dB
+     - ``loop``
+   * - Amplifier phase margin, worst position
+     - at least 60 deg
+     - 79.1 deg
+     - 80.6 deg
+     - 77.3 deg
+     - ``loop``
+   * - CMFB phase margin, worst position
+     - at least 60 deg
+     - 94.0 deg
+     - 95.7 deg
+     - 91.5 deg
+     - ``loop``
+   * - Bias settling, worst case
+     - at most 10 us
+     - 1.06 us
+     - 1.20 us
+     - 0.94 us
+     - ``startup``
+   * - Supply current, enabled
+     - at most 80 uA, tt
+     - 67.2 uA
+     - 45.2 uA
+     - 92.4 uA
+     - ``power``
+   * - Supply current, powered down
+     - at most 0.5 uA
+     - 0.0017 uA
+     - 0.0012 uA
+     - 0.058 uA
+     - ``power``
+
+The figures come from the sign-off run of the schematic in a clean clone of
+the repository. The DC gain and offset are that run's eight waveforms read
+again by the present measurement, whose fit takes in the charge that the
+integrator reset leaves (Design Notes, section 4). The model rows (THD at
+200 Hz, agreement at 1 kHz) and the noise estimate are not built yet.
+
+A section alone, with section 2 as its load, was also run by hand at ss_cold
+with a 1 V differential step (``benches/section_step.sp``). The resampler's
+output at the end of each ph1 equals the second integrator's output at the
+end of the ph2 before it within 0.5 mV, and the first integrator moves by
+-71.1 mV in the first ph2 against -72.0 mV from the charge model.
 
 5. Design
 =========

@@ -29,13 +29,34 @@ The channel is built as shown below. Leaf blocks are in capitals.
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure of the
-last recorded run. All transistor figures come from the schematic (no block is
-drawn yet), from `signoff sim signoff/lowpass.toml BENCH --corner tt` at tt
-(1.8 V, 27 C) unless another corner is named. `signoff/pending` lists every
-row that is not met or not yet measured.
+The table below gives each row of the specification with its figures. Every
+transistor figure comes from the schematic (no block is drawn yet), simulated
+in ngspice with the kit's models by `signoff run signoff/lowpass.toml` in a
+clean clone of the repository at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The
+DC-gain figures are that run's eight waveforms read again by the present
+`hogback/post.py`, whose fit was widened after the run (Design Notes,
+section 4). The sequencer's bench, its flow and the model rows are not built
+yet. `signoff/pending` lists every row that is not met or not yet measured.
 
-RESULTS_TABLE
+| Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.83 dB | -5.96 dB | -5.78 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.61 dB | 48.48 dB | 48.50 dB | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.010 to +0.077 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | WAKE_TT | WAKE_SS | WAKE_FF | `wake` |
+| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | RAMP_TT | RAMP_SS | RAMP_FF | `wake` |
+| Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 81.3 dB | 79.4 dB | `loop` |
+| Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 80.6 deg | 77.3 deg | `loop` |
+| CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 95.7 deg | 91.5 deg | `loop` |
+| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.20 us | 0.94 us | `startup` |
+| Supply current, enabled | at most 80 uA, tt | 67.2 uA | 45.2 uA | 92.4 uA | `power` |
+| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0012 uA | 0.058 uA | `power` |
+| THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
+| Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
+| Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | WAKE_TT | WAKE_SS | WAKE_FF | `wake` |
+
 
 ## 3. Set-Up
 
@@ -79,5 +100,5 @@ clock periods (545 points a period). The same run with ngspice's default
 state (Design Notes, section 2). With eight runs sharing the machine a
 run takes about 40 % longer. The long benches set `minutes` from these
 figures, and their simulated times are 2.8 ms (`response`), 2.0 ms for each of
-eight samples (`dcgain`), 2.3 ms for two channels (`wake`) and 1.5 ms
+eight samples (`dcgain`), 2.3 ms in each of two runs (`wake`) and 1.5 ms
 (`power`).
