@@ -107,15 +107,15 @@ Each row names its bench. The limits are the specification's.
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
-     - WAKE_TT
-     - WAKE_SS
-     - WAKE_FF
+     - 5 / 6 cycles
+     - 5 / 7 cycles
+     - 5 / 6 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
-     - RAMP_TT
-     - RAMP_SS
-     - RAMP_FF
+     - 4 cycles
+     - 3 cycles
+     - 4 cycles
      - ``wake``
    * - Amplifier DC gain, worst position
      - at least 60 dB
@@ -155,7 +155,9 @@ Each row names its bench. The limits are the specification's.
      - ``power``
 
 The figures come from the sign-off run of the schematic in a clean clone of
-the repository. The DC gain and offset are that run's eight waveforms read
+the repository, except the wake-up figures (case 1 / case 2, and case 3),
+which come from ``signoff sim`` runs of the present ``wake`` bench at each
+corner. The DC gain and offset are that run's eight waveforms read
 again by the present measurement, whose fit takes in the charge that the
 integrator reset leaves (Design Notes, section 4). The model rows (THD at
 200 Hz, agreement at 1 kHz) and the noise estimate are not built yet.

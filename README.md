@@ -36,7 +36,10 @@ clean clone of the repository at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The
 DC-gain figures are that run's eight waveforms read again by the present
 `hogback/post.py`, whose fit was widened after the run (Design Notes,
-section 4). The sequencer's bench, its flow and the model rows are not built
+section 4). The wake figures (case 1 / case 2, and case 3) come from
+`signoff sim signoff/lowpass.toml wake --corner CORNER` of the present
+bench, which runs case 3 on its own, because the clean-clone run's wake
+bench, with two channels in one deck, hit its 60-minute limit. The sequencer's bench, its flow and the model rows are not built
 yet. `signoff/pending` lists every row that is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
@@ -44,8 +47,8 @@ yet. `signoff/pending` lists every row that is not met or not yet measured.
 | Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.83 dB | -5.96 dB | -5.78 dB | `response` |
 | Output at 4 kHz below DC gain | at least 44 dB, tt | 48.61 dB | 48.48 dB | 48.50 dB | `response` |
 | DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.010 to +0.077 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | WAKE_TT | WAKE_SS | WAKE_FF | `wake` |
-| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | RAMP_TT | RAMP_SS | RAMP_FF | `wake` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 5 / 7 cycles | 5 / 6 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 81.3 dB | 79.4 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 80.6 deg | 77.3 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 95.7 deg | 91.5 deg | `loop` |
@@ -55,7 +58,7 @@ yet. `signoff/pending` lists every row that is not met or not yet measured.
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | WAKE_TT | WAKE_SS | WAKE_FF | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 5 / 7 cycles | 5 / 6 cycles | `wake` |
 
 
 ## 3. Set-Up
