@@ -47,8 +47,9 @@ run that covers it. A covering item marked pending is listed in
      - Serious
      - Preset for one cycle, one cycle with the loop closed on the reset
        integrators, release on a ph2-to-ph1 boundary.
-     - Bench ``wake`` (release common modes printed),
-       ``tests/test_sequencer.py``; the planted sequencer fault is pending
+     - Bench ``wake`` (release common modes printed, 5 to 7 cycles at three
+       corners), ``tests/test_sequencer.py``; the planted sequencer fault is
+       pending
    * - R5
      - A supply ramp with ``en`` high leaves the sequencer in an arbitrary
        state.
@@ -112,7 +113,9 @@ below.
        amplifiers have headroom.
      - ``bias_ok`` includes a supply-good condition (1.48 V at tt, 1.57 V at
        ss_cold, 1.41 V at ff_hot, bench ``startup``), and bench ``wake``
-       case 3 ramps the supply over 2 ms with ``en`` high.
+       case 3 ramps the supply over 2 ms with ``en`` high. That case is held
+       to the wake limit by the own row ``wake_ramp`` and settles 4, 3 and 4
+       cycles after the end of the ramp at tt, ss_cold and ff_hot.
    * - S3
      - The valid instant of the output is not defined at the pins.
      - ph1 is ``clk`` high, the output is valid from 4 us after the rising
