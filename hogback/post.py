@@ -51,6 +51,10 @@ def response(time, clock, vout, vdd):
     }
 
 
+def _sections():
+    return [design.capacitors(1), design.capacitors(2)]
+
+
 def ideal_output(instants, release, stimulus, nudge=None):
     """The ideal channel's output at the given ph1 ends, from rest at release.
 
@@ -58,7 +62,7 @@ def ideal_output(instants, release, stimulus, nudge=None):
     """
     after = instants > release
     ideal = np.zeros(len(instants))
-    sections = [design.capacitors(1), design.capacitors(2)]
+    sections = _sections()
     if nudge:
         sections = [dict(caps, **{nudge: caps[nudge] * (1 + DCGAIN_NUDGE)}) for caps in sections]
     ideal[after] = section.cascade(sections, stimulus(instants[after]))
@@ -70,7 +74,7 @@ def free_responses(instants, release, count=8):
     ph1 ends after release. Together they span every initial state of the
     two sections, so a fit can absorb whatever charge the reset left."""
     after = np.nonzero(instants > release)[0]
-    sections = [design.capacitors(1), design.capacitors(2)]
+    sections = _sections()
     columns = []
     for index in range(count):
         impulse = np.zeros(len(after))
@@ -154,10 +158,10 @@ def wake(time, columns, vdd, case="12"):
     else:
         raise measure.MeasureError(f"unknown wake run {case}")
     figures = []
+    ready_rises = measure.edges(time, ready, vdd / 2, "rise")
     for start, stop in zip(starts, stops):
         figures.append(("cycles", wake_cycles(instants, sample(outp), sample(outn), start, stop)))
-        later = measure.edges(time, ready, vdd / 2, "rise")
-        later = later[(later > start - 2 / FCLK) & (later < stop)]
+        later = ready_rises[(ready_rises > start - 2 / FCLK) & (ready_rises < stop)]
         if len(later):
             figures.append(("ready_cycles", (later[0] - start) * FCLK))
     return figures
