@@ -10,7 +10,6 @@ amp loop gains in the integrator and resampler positions
 
 .param vdd=1.8
 .param ibias=1u
-.temp 27
 
 * Each amp is built from its ota and cmfb halves so that the probes can sit
 * between the OTA outputs and the loads, where both loops pass. The cmc servo
@@ -30,7 +29,7 @@ vcmo                vcmo               0                  {vdd/2}
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1int1ph1      vdd vss inp_s1int1ph1 inn_s1int1ph1 otap_s1int1ph1 otan_s1int1ph1 ibias_s1int1ph1 cmc_s1int1ph1 vbref_s1int1ph1 vdd vss ota
+xota_s1int1ph1      vdd vss inp_s1int1ph1 inn_s1int1ph1 otap_s1int1ph1 otan_s1int1ph1 ibias_s1int1ph1 cmc_s1int1ph1 vbref_s1int1ph1 vdd vss vss ota
 xcmfb_s1int1ph1     vdd vss outp_s1int1ph1 outn_s1int1ph1 vcmo vbref_s1int1ph1 cmc_s1int1ph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s1int1ph1        ibias_s1int1ph1    vss                {ibias}
 
@@ -57,7 +56,7 @@ xcln_s1int1ph1      outn_s1int1ph1     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1int1ph2      vdd vss inp_s1int1ph2 inn_s1int1ph2 otap_s1int1ph2 otan_s1int1ph2 ibias_s1int1ph2 cmc_s1int1ph2 vbref_s1int1ph2 vdd vss ota
+xota_s1int1ph2      vdd vss inp_s1int1ph2 inn_s1int1ph2 otap_s1int1ph2 otan_s1int1ph2 ibias_s1int1ph2 cmc_s1int1ph2 vbref_s1int1ph2 vdd vss vss ota
 xcmfb_s1int1ph2     vdd vss outp_s1int1ph2 outn_s1int1ph2 vcmo vbref_s1int1ph2 cmc_s1int1ph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s1int1ph2        ibias_s1int1ph2    vss                {ibias}
 
@@ -84,7 +83,7 @@ xcinn_s1int1ph2     inn_s1int1ph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1int2ph1      vdd vss inp_s1int2ph1 inn_s1int2ph1 otap_s1int2ph1 otan_s1int2ph1 ibias_s1int2ph1 cmc_s1int2ph1 vbref_s1int2ph1 vdd vss ota
+xota_s1int2ph1      vdd vss inp_s1int2ph1 inn_s1int2ph1 otap_s1int2ph1 otan_s1int2ph1 ibias_s1int2ph1 cmc_s1int2ph1 vbref_s1int2ph1 vdd vss vss ota
 xcmfb_s1int2ph1     vdd vss outp_s1int2ph1 outn_s1int2ph1 vcmo vbref_s1int2ph1 cmc_s1int2ph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s1int2ph1        ibias_s1int2ph1    vss                {ibias}
 
@@ -111,7 +110,7 @@ xcinn_s1int2ph1     inn_s1int2ph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1int2ph2      vdd vss inp_s1int2ph2 inn_s1int2ph2 otap_s1int2ph2 otan_s1int2ph2 ibias_s1int2ph2 cmc_s1int2ph2 vbref_s1int2ph2 vdd vss ota
+xota_s1int2ph2      vdd vss inp_s1int2ph2 inn_s1int2ph2 otap_s1int2ph2 otan_s1int2ph2 ibias_s1int2ph2 cmc_s1int2ph2 vbref_s1int2ph2 vdd vss vss ota
 xcmfb_s1int2ph2     vdd vss outp_s1int2ph2 outn_s1int2ph2 vcmo vbref_s1int2ph2 cmc_s1int2ph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s1int2ph2        ibias_s1int2ph2    vss                {ibias}
 
@@ -140,7 +139,7 @@ xcln_s1int2ph2      outn_s1int2ph2     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1resph1       vdd vss inp_s1resph1 inn_s1resph1 otap_s1resph1 otan_s1resph1 ibias_s1resph1 cmc_s1resph1 vbref_s1resph1 vdd vss ota
+xota_s1resph1       vdd vss inp_s1resph1 inn_s1resph1 otap_s1resph1 otan_s1resph1 ibias_s1resph1 cmc_s1resph1 vbref_s1resph1 vdd vss vss ota
 xcmfb_s1resph1      vdd vss outp_s1resph1 outn_s1resph1 vcmo vbref_s1resph1 cmc_s1resph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s1resph1         ibias_s1resph1     vss                {ibias}
 
@@ -167,7 +166,7 @@ xcln_s1resph1       outn_s1resph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1resph2       vdd vss inp_s1resph2 inn_s1resph2 otap_s1resph2 otan_s1resph2 ibias_s1resph2 cmc_s1resph2 vbref_s1resph2 vdd vss ota
+xota_s1resph2       vdd vss inp_s1resph2 inn_s1resph2 otap_s1resph2 otan_s1resph2 ibias_s1resph2 cmc_s1resph2 vbref_s1resph2 vdd vss vss ota
 xcmfb_s1resph2      vdd vss outp_s1resph2 outn_s1resph2 vcmo vbref_s1resph2 cmc_s1resph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s1resph2         ibias_s1resph2     vss                {ibias}
 
@@ -197,7 +196,7 @@ xcln_s1resph2       outn_s1resph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2int1ph1      vdd vss inp_s2int1ph1 inn_s2int1ph1 otap_s2int1ph1 otan_s2int1ph1 ibias_s2int1ph1 cmc_s2int1ph1 vbref_s2int1ph1 vdd vss ota
+xota_s2int1ph1      vdd vss inp_s2int1ph1 inn_s2int1ph1 otap_s2int1ph1 otan_s2int1ph1 ibias_s2int1ph1 cmc_s2int1ph1 vbref_s2int1ph1 vdd vss vss ota
 xcmfb_s2int1ph1     vdd vss outp_s2int1ph1 outn_s2int1ph1 vcmo vbref_s2int1ph1 cmc_s2int1ph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s2int1ph1        ibias_s2int1ph1    vss                {ibias}
 
@@ -224,7 +223,7 @@ xcln_s2int1ph1      outn_s2int1ph1     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2int1ph2      vdd vss inp_s2int1ph2 inn_s2int1ph2 otap_s2int1ph2 otan_s2int1ph2 ibias_s2int1ph2 cmc_s2int1ph2 vbref_s2int1ph2 vdd vss ota
+xota_s2int1ph2      vdd vss inp_s2int1ph2 inn_s2int1ph2 otap_s2int1ph2 otan_s2int1ph2 ibias_s2int1ph2 cmc_s2int1ph2 vbref_s2int1ph2 vdd vss vss ota
 xcmfb_s2int1ph2     vdd vss outp_s2int1ph2 outn_s2int1ph2 vcmo vbref_s2int1ph2 cmc_s2int1ph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s2int1ph2        ibias_s2int1ph2    vss                {ibias}
 
@@ -251,7 +250,7 @@ xcinn_s2int1ph2     inn_s2int1ph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2int2ph1      vdd vss inp_s2int2ph1 inn_s2int2ph1 otap_s2int2ph1 otan_s2int2ph1 ibias_s2int2ph1 cmc_s2int2ph1 vbref_s2int2ph1 vdd vss ota
+xota_s2int2ph1      vdd vss inp_s2int2ph1 inn_s2int2ph1 otap_s2int2ph1 otan_s2int2ph1 ibias_s2int2ph1 cmc_s2int2ph1 vbref_s2int2ph1 vdd vss vss ota
 xcmfb_s2int2ph1     vdd vss outp_s2int2ph1 outn_s2int2ph1 vcmo vbref_s2int2ph1 cmc_s2int2ph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s2int2ph1        ibias_s2int2ph1    vss                {ibias}
 
@@ -278,7 +277,7 @@ xcinn_s2int2ph1     inn_s2int2ph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2int2ph2      vdd vss inp_s2int2ph2 inn_s2int2ph2 otap_s2int2ph2 otan_s2int2ph2 ibias_s2int2ph2 cmc_s2int2ph2 vbref_s2int2ph2 vdd vss ota
+xota_s2int2ph2      vdd vss inp_s2int2ph2 inn_s2int2ph2 otap_s2int2ph2 otan_s2int2ph2 ibias_s2int2ph2 cmc_s2int2ph2 vbref_s2int2ph2 vdd vss vss ota
 xcmfb_s2int2ph2     vdd vss outp_s2int2ph2 outn_s2int2ph2 vcmo vbref_s2int2ph2 cmc_s2int2ph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s2int2ph2        ibias_s2int2ph2    vss                {ibias}
 
@@ -307,7 +306,7 @@ xcln_s2int2ph2      outn_s2int2ph2     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2resph1       vdd vss inp_s2resph1 inn_s2resph1 otap_s2resph1 otan_s2resph1 ibias_s2resph1 cmc_s2resph1 vbref_s2resph1 vdd vss ota
+xota_s2resph1       vdd vss inp_s2resph1 inn_s2resph1 otap_s2resph1 otan_s2resph1 ibias_s2resph1 cmc_s2resph1 vbref_s2resph1 vdd vss vss ota
 xcmfb_s2resph1      vdd vss outp_s2resph1 outn_s2resph1 vcmo vbref_s2resph1 cmc_s2resph1 vdd vss vss vdd vss vdd vss vdd cmfb
 ib_s2resph1         ibias_s2resph1     vss                {ibias}
 
@@ -334,7 +333,7 @@ xcln_s2resph1       outn_s2resph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2resph2       vdd vss inp_s2resph2 inn_s2resph2 otap_s2resph2 otan_s2resph2 ibias_s2resph2 cmc_s2resph2 vbref_s2resph2 vdd vss ota
+xota_s2resph2       vdd vss inp_s2resph2 inn_s2resph2 otap_s2resph2 otan_s2resph2 ibias_s2resph2 cmc_s2resph2 vbref_s2resph2 vdd vss vss ota
 xcmfb_s2resph2      vdd vss outp_s2resph2 outn_s2resph2 vcmo vbref_s2resph2 cmc_s2resph2 vss vdd vdd vss vss vdd vss vdd cmfb
 ib_s2resph2         ibias_s2resph2     vss                {ibias}
 

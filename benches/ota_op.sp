@@ -38,7 +38,7 @@ vpreb    presetb 0    pwl(0 0 16.6u 0 16.602u {vdd})
 * Enabled amp, held in reset
 * ----------------------------------------------------------------------------
 
-xon      vddon vss inp inn outp outn ibon vcmo vddon vss ph1 ph1b ph2 ph2b preset presetb vss vddon amp
+xon      vddon vss inp inn outp outn ibon vcmo vddon vss ph1 ph1b ph2 ph2b preset presetb vss vddon vss amp
 ibon     ibon    vss  {ibias}
 
 * reset switches, inputs on vcmi and outputs shorted
@@ -56,7 +56,7 @@ xcln     outn    vss  sky130_fd_pr__cap_mim_m3_1 w=12.03 l=12.03
 * Powered-down amp, references and bias off, clock held
 * ----------------------------------------------------------------------------
 
-xoff     vddoff vss vss vss offp offn iboff vss vss vddoff vddoff vss vss vddoff vss vddoff vddoff vss amp
+xoff     vddoff vss vss vss offp offn iboff vss vss vddoff vddoff vss vss vddoff vss vddoff vddoff vss vss amp
 iboff    iboff   vss  0
 
 * ----------------------------------------------------------------------------

@@ -7,7 +7,6 @@ startup of bias and vref: enable step, supply ramp, short enable pulses
 .include ../spice/vref.spice
 
 .param vdd=1.8
-.temp 27
 
 * ============================================================================
 * Supplies and enable
@@ -124,6 +123,9 @@ end
 * ============================================================================
 * Supply-good threshold and currents
 * ============================================================================
+* bias_ok_vdd stays 0 if bias_ok never rises during the ramp
+let tokramp = 0
+let bias_ok_vdd = 0
 meas tran tokramp when v(bias_ok)=0.9 rise=1 from=0 to=20u
 meas tran bias_ok_vdd find v(vddb) at=tokramp
 meas tran vcmo_v find v(vcmo) at=59.5u

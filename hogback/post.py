@@ -141,7 +141,7 @@ def wake(time, columns, vdd, case="12"):
     Run "12" holds case 1 (enable after a supply ramp with en low) and case 2
     (enable after a power-down that followed operation); run "3" holds case 3
     (a slow supply ramp with en already high), counted from the end of the
-    ramp.
+    ramp. Run "4" holds case 1 alone, with no power-down before the end.
     """
     clock, enable, supply, outp, outn, ready = columns
     instants, _ = measure.read_ph1(time, clock, clock, vdd)
@@ -155,6 +155,12 @@ def wake(time, columns, vdd, case="12"):
         if len(rises) != 2 or len(falls) != 1:
             raise measure.MeasureError(f"expected two enables and one power-down, saw {len(rises)} and {len(falls)}")
         starts, stops = list(rises), [falls[0], time[-1]]
+    elif case == "4":
+        rises = measure.edges(time, enable, vdd / 2, "rise")
+        falls = measure.edges(time, enable, vdd / 2, "fall")
+        if len(rises) != 1 or len(falls):
+            raise measure.MeasureError(f"expected one enable and no power-down, saw {len(rises)} and {len(falls)}")
+        starts, stops = list(rises), [time[-1]]
     else:
         raise measure.MeasureError(f"unknown wake run {case}")
     figures = []

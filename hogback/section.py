@@ -10,18 +10,21 @@ integrator. In ph2 C2 integrates the charges of alpha C2, I12 C2 and S22 C2,
 the first integrator takes S01 C1 and S21 C1, and the resampler samples the
 second integrator, which it holds through the next ph1.
 
-All voltages are differential, in volts, and every amplifier is ideal.
+All voltages are differential, in volts, and every amplifier is ideal but
+for an input offset, which holds its virtual ground at that voltage.
 """
 
 import numpy as np
 
 
-def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True):
+def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=(0.0, 0.0, 0.0)):
     """Section output at the end of each ph1 for the input at the end of each ph1.
 
     With switched_feedin False the N02 C2 input plate stays on the input in
     ph2 as well (the original section), and vin_ph2 gives the input at the end
-    of each ph2.
+    of each ph2. offsets are the input offsets of the first integrator, the
+    second integrator and the resampler. The section starts from the reset
+    state, with no charge on the integrating capacitors.
     """
     vin_ph1 = np.asarray(vin_ph1, dtype=float)
     if not switched_feedin and vin_ph2 is None:
@@ -29,12 +32,13 @@ def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True):
     c1, s01, s21 = caps["c1"], caps["s01"], caps["s21"]
     c2, n02, alpha, beta, i12, s22 = (caps[name] for name in ("c2", "n02", "alpha", "beta", "i12", "s22"))
 
-    v1 = v2 = held = plate = 0.0
+    e1, e2, e3 = offsets
+    v1, v2, held, plate = e1, e2, 0.0, 0.0
     out = np.empty(len(vin_ph1))
     for n, ve in enumerate(vin_ph1):
         # ph1: resampler holds the last ph2 value
-        out[n] = held
-        charge_amp = -n02 / (alpha + beta) * (ve - plate)
+        out[n] = held + e3
+        charge_amp = -n02 / (alpha + beta) * (ve - plate) + beta / (alpha + beta) * e2
         plate = ve
         sampled_v1 = v1
 
@@ -43,27 +47,55 @@ def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True):
         if not switched_feedin:
             kick = -n02 * (vin_ph2[n] - plate)
             plate = vin_ph2[n]
-        v2 = (c2 * v2 + alpha * charge_amp + i12 * sampled_v1 + kick) / (c2 + s22)
-        v1 = v1 + (-s01 * ve - s21 * v2) / c1
+        v2 = (c2 * v2 + alpha * charge_amp + i12 * sampled_v1 + kick + (i12 + s22) * e2) / (c2 + s22)
+        v1 = v1 + (-s01 * ve - s21 * v2 + (s01 + s21) * e1) / c1
         held = v2
     return out
 
 
-def cascade(sections, vin_ph1, vin_ph2=None, switched_feedin=True):
+def cascade(sections, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=None):
     """Channel output at the end of each ph1: sections in cascade.
 
     A section's output is held by its resampler through ph1 and reset in ph2,
     so the next section sees the same value at the end of both phases only in
-    the held case.
+    the held case. offsets holds one triple per section.
     """
     signal, signal_ph2 = np.asarray(vin_ph1, float), vin_ph2
-    for caps in sections:
-        signal = simulate(caps, signal, signal_ph2, switched_feedin)
+    offsets = offsets or [(0.0, 0.0, 0.0)] * len(sections)
+    for caps, section_offsets in zip(sections, offsets):
+        signal = simulate(caps, signal, signal_ph2, switched_feedin, section_offsets)
         signal_ph2 = signal
     return signal
+
+
+def offset_settling(sections, periods=400, after=15):
+    """Output error per volt of each amplifier's offset, after the release.
+
+    Returns, for each amplifier in channel order, the final output offset and
+    the distance from it of the output 'after' periods after the integrators
+    are released, both per volt of input offset.
+    """
+    count = 3 * len(sections)
+    figures = []
+    for index in range(count):
+        offsets = np.zeros(count)
+        offsets[index] = 1.0
+        out = cascade(sections, np.zeros(periods), offsets=offsets.reshape(-1, 3).tolist())
+        figures.append((out[-1], abs(out[after] - out[-1])))
+    return figures
 
 
 def clock_times(periods, fs):
     """End of ph1 and end of ph2 of each period, ph1 being the first half."""
     start = np.arange(periods) / fs
     return start + 0.5 / fs, start + 1.0 / fs
+
+
+if __name__ == "__main__":
+    from hogback import design
+
+    names = ("s1 int1", "s1 int2", "s1 res", "s2 int1", "s2 int2", "s2 res")
+    sections = [design.capacitors(1), design.capacitors(2)]
+    print("amplifier  final offset (V/V)  error 15 periods after release (V/V)")
+    for name, (final, error) in zip(names, offset_settling(sections)):
+        print(f"{name:9s}  {final:+18.3f}  {error:36.3f}")

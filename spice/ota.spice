@@ -2,7 +2,7 @@
 * ota.spice  two-stage Miller OTA with lvt PMOS input pair
 * ----------------------------------------------------------------------------
 
-.subckt ota vdd vss inp inn outp outn ibias cmc vbref en enb
+.subckt ota vdd vss inp inn outp outn ibias cmc vbref en enb rst
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -90,6 +90,15 @@ xoffnb  nbias    enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l
 xoffld  loadbias enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xoffmp  midp     enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xoffmn  midn     enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Integrator reset
+* ----------------------------------------------------------------------------
+
+* Shorting the first-stage outputs in reset keeps the input offset from
+* driving second-stage current through the integrator's output short, whose
+* drop would otherwise stay on the integrating capacitors.
+xrstmid midp     rst      midn     vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -16,9 +16,9 @@
 * ============================================================================
 * Amplifiers
 * ============================================================================
-Xint1 vdd vss g1n g1p o1p o1n ibias1 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
-Xint2 vdd vss g2n g2p o2p o2n ibias2 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
-Xres  vdd vss g3n g3p outp outn ibias3 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb amp
+Xint1 vdd vss g1n g1p o1p o1n ibias1 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb int_rst amp
+Xint2 vdd vss g2n g2p o2p o2n ibias2 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb int_rst amp
+Xres  vdd vss g3n g3p outp outn ibias3 vcmo en enb ph1 ph1b ph2 ph2b preset presetb hold holdb vss amp
 
 * ============================================================================
 * First integrator

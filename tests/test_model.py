@@ -104,3 +104,26 @@ def test_built_response_within_budget():
 def test_z_domain_matches_charge_model():
     for freq in (200.0, 1e3, 4e3):
         assert design.cascade_response_db([freq])[0] == pytest.approx(gain_db(freq), abs=0.01)
+
+
+# ============================================================================
+# Amplifier offsets
+# ============================================================================
+def test_offsets_at_dc():
+    """The first integrator's offset reaches the output through S01 and S21,
+    the second integrator's is taken out by the first, and the resampler's
+    passes once."""
+    sections = [design.capacitors(1), design.capacitors(2)]
+    one = design.capacitors(1)
+    finals = [final for final, _ in section.offset_settling(sections, periods=1200)]
+    assert finals[0] == pytest.approx(-(one["s01"] + one["s21"]) / one["s21"], abs=1e-4)
+    assert finals[1] == pytest.approx(0.0, abs=1e-4)
+    assert finals[2] == pytest.approx(-1.0, abs=1e-4)
+    assert finals[3:] == pytest.approx([-finals[0], 0.0, 1.0], abs=1e-4)
+
+
+def test_offsets_settle_through_the_poles():
+    sections = [design.capacitors(1), design.capacitors(2)]
+    errors = [error for _, error in section.offset_settling(sections)]
+    assert errors[0] > 1.0
+    assert errors[5] == pytest.approx(0.0, abs=1e-9)

@@ -161,6 +161,32 @@ def test_wake_unsettled_record_fails():
         post.wake_cycles(instants, outp, np.full(50, 0.9), 0.0, 1.0)
 
 
+def wake_record(enable_edges):
+    """Columns of one wake run: clock, enable, supply, outputs and ready."""
+    time = np.arange(0, 200 / FCLK, 0.01 / FCLK)
+    clock = np.where((time * FCLK) % 1 < 0.5, VDD, 0.0)
+    enable = np.zeros_like(time)
+    for rise, fall in enable_edges:
+        enable[(time >= rise) & (time < fall)] = VDD
+    start = enable_edges[0][0]
+    outp, outn = settling(time, start, 7, 9)
+    ready = np.where(time > start + 5 / FCLK, VDD, 0.0)
+    return time, (clock, enable, np.full_like(time, VDD), outp, outn, ready)
+
+
+def test_wake_single_enable_run():
+    time, columns = wake_record([(3.2 / FCLK, 1.0)])
+    figures = dict(post.wake(time, columns, VDD, "4"))
+    assert figures["cycles"] == 10
+    assert figures["ready_cycles"] == pytest.approx(5, abs=0.02)
+
+
+def test_wake_single_enable_run_refuses_a_power_down():
+    time, columns = wake_record([(3.2 / FCLK, 100 / FCLK)])
+    with pytest.raises(measure.MeasureError):
+        post.wake(time, columns, VDD, "4")
+
+
 def test_main_needs_a_known_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
