@@ -20,7 +20,15 @@ In power-down the integrating capacitors are held in reset and the
 common-mode feedback capacitors are isolated with their operating charge.
 The wake-up sequencer presets those capacitors for one cycle, closes the
 common-mode loop on the reset integrators for one cycle and then releases the
-integrators on a ph2-to-ph1 boundary.
+integrators on a ph2-to-ph1 boundary. In reset each integrator's amplifier
+has its inputs on VCMI, its outputs shorted and its first-stage outputs
+shorted, so its input offset leaves no charge on the integrating capacitors.
+
+The amplifiers' offsets (5.5 mV standard deviation at tt, hand bench
+``ota_offset``) move the final output by up to about 30 mV, and the filter
+reaches that value through its own poles. With mismatch the output therefore
+settles later than the specification's 20 cycles in some samples, which is an
+open item (Design Notes, section 5).
 
 2. Pins
 =======
@@ -89,19 +97,19 @@ Each row names its bench. The limits are the specification's.
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.61 dB
      - 48.48 dB
-     - 48.50 dB
+     - 48.49 dB
+     - 48.49 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
-     - +0.010 to +0.077 dB
+     - +0.009 to +0.071 dB
      - not run
      - not run
      - ``dcgain``
    * - Output offset, eight mismatch samples
      - none
-     - -12.3 to +34.0 mV
+     - -24.1 to +27.3 mV
      - not run
      - not run
      - ``dcgain``
@@ -114,32 +122,38 @@ Each row names its bench. The limits are the specification's.
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
      - 4 cycles
-     - 3 cycles
      - 4 cycles
+     - 4 cycles
+     - ``wake``
+   * - Wake-up, case 1, four mismatch samples
+     - at most 20 cycles
+     - 10, 45, 27, 5 cycles (not met)
+     - not run
+     - not run
      - ``wake``
    * - Amplifier DC gain, worst position
      - at least 60 dB
      - 80.6 dB
-     - 81.3 dB
-     - 79.4 dB
+     - 82.2 dB
+     - 76.8 dB
      - ``loop``
    * - Amplifier phase margin, worst position
      - at least 60 deg
      - 79.1 deg
-     - 80.6 deg
-     - 77.3 deg
+     - 83.3 deg
+     - 75.4 deg
      - ``loop``
    * - CMFB phase margin, worst position
      - at least 60 deg
      - 94.0 deg
-     - 95.7 deg
-     - 91.5 deg
+     - 96.7 deg
+     - 90.4 deg
      - ``loop``
    * - Bias settling, worst case
      - at most 10 us
      - 1.06 us
-     - 1.20 us
-     - 0.94 us
+     - 1.19 us
+     - 0.96 us
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
@@ -154,12 +168,9 @@ Each row names its bench. The limits are the specification's.
      - 0.058 uA
      - ``power``
 
-The figures come from the sign-off run of the schematic in a clean clone of
-the repository, except the wake-up figures (case 1 / case 2, and case 3),
-which come from ``signoff sim`` runs of the present ``wake`` bench at each
-corner. The DC gain and offset are that run's eight waveforms read
-again by the present measurement, whose fit takes in the charge that the
-integrator reset leaves (Design Notes, section 4). The model rows (THD at
+The figures come from the sign-off run of the schematic by ``.ci/run`` in a
+clean clone of commit 4987f80, which took 4509 s on an 8-core machine. The
+wake-up case 1 on mismatch samples is an own row of that run. The model rows (THD at
 200 Hz, agreement at 1 kHz) and the noise estimate are not built yet.
 
 A section alone, with section 2 as its load, was also run by hand at ss_cold

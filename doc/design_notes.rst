@@ -50,19 +50,56 @@ current lies outside 0.5 to 2 uA, and presets each search to its window.
 The first ``dcgain`` run with eight mismatch samples at tt read -0.75 dB in
 one sample, and its fit left 1.1 mV of residual. In that sample the output
 read -212 mV at the first ph1 after the integrators were released, with the
-input at +0.1 V a side. During reset the amplifier inputs are tied to VCMI and
-its outputs are shorted by a transmission gate, so the amplifier is open loop.
-Its offset drives its output current through the shorting switch, and the
-drop is stored on the integrating capacitors, so the filter starts from a
-state far from rest. The DC gain fit had taken the filter to start from rest.
+input at +0.1 V a side. The DC gain fit had taken the filter to start from
+rest. The fit now carries eight more columns, the ideal channel's responses
+to an impulse at each of the first ph1 ends after release, which span every
+state the reset can leave. On the same eight waveforms the residual fell to
+0.02 to 0.04 mV and the DC gain to within +0.01 to +0.07 dB.
 
-The measurement was fixed first. The fit now carries eight more columns, the
-ideal channel's responses to an impulse at each of the first ph1 ends after
-release, which span every state the reset can leave. On the same eight
-waveforms the residual fell to 0.02 to 0.04 mV and the DC gain to within
-+0.01 to +0.07 dB. The circuit itself is not fixed yet. The stored state
-must decay through the filter's own poles, so a channel with mismatch cannot
-meet the wake row, and that case is listed in ``signoff/pending``. Isolating
-each integrating capacitor from its amplifier during reset, with both plates
-on the references, would keep the amplifier's open-loop state out of the
-capacitors.
+During reset the amplifier inputs are tied to VCMI and its outputs are
+shorted by a transmission gate, so the amplifier is open loop. Its offset
+drives second-stage current through the shorting switch, and the drop is
+stored on the integrating capacitors. The hand bench ``reset_drop`` holds one
+integrator in reset with a 5 mV input offset and stores 2.65 mV at tt and
+13.7 mV at ss_cold. The OTA now shorts its first-stage outputs while
+``int_rst`` is high, so the second stage carries equal currents, and the
+stored drop fell to 0.009 mV at tt and 0.16 mV at ss_cold.
+
+5. Wake-Up Limited by Amplifier Offsets
+=======================================
+
+Case 1 of the ``wake`` bench was run on four fixed-seed mismatch samples at
+tt, without the power-down, so that the final value is read more than 2 ms
+after release (own row ``wake_mismatch``). Before the reset fix of note 4 the
+samples took 48, 30, 64 and 61 cycles, and after it 10, 45, 27 and 5 cycles,
+against 5 cycles without mismatch. The fix added a device, so the two runs
+drew different mismatch and the samples are not paired.
+
+The remaining error is not left by the reset. The hand bench ``ota_offset``
+gives a 5.5 mV standard deviation of the OTA input offset over 30 samples at
+tt. The offsets move the output's final value (twice the first integrator's
+offset in each section, once each resampler's), and the filter reaches that
+value only through its own poles, with a 225 us time constant. The charge
+model with offsets (``python3 -m hogback.section``) gives, per volt of
+offset, an output error 15 cycles after release of 1.62 (section 1 first
+integrator), 0.74, 0.46, 0.32, 1.27 and 0 (section 2 resampler), or 2.26 in
+quadrature. With 5.5 mV a side that is about 12 mV of deviation, against a
+5 mV limit. Chopping every amplifier but the last resampler was tried in an
+uncommitted variant of the same model, with each offset changing sign every
+period. The second integrator's offset then reaches the output as a ripple at
+half the clock rate, and only 56 % of 400 random draws met the limit, against
+18 % without chopping. Offset-compensated integrators, or amplifier
+offsets below about 0.7 mV, are needed, so the row stays listed in
+``signoff/pending`` with its best figure.
+
+6. Corner Temperature Overridden by the Benches
+===============================================
+
+The first clean-clone sign-off run reported that the ``startup`` deck ran at
+27 C at ss_cold. The ``loop`` and ``startup`` decks carried their own
+``.temp 27``, which overrode the corner's temperature, so their ss_cold and
+ff_hot figures had been measured at 27 C. Both lines were removed, and both
+benches were run again at each corner's temperature. With that rerun the
+planted start-up fault is caught at every corner (bias settling 19.5, 19.5
+and 16.5 us at tt, ss_cold and ff_hot, limit 10 us), once the supply-good
+measure of the bench presets its value when ``bias_ok`` never rises.

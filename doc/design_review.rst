@@ -105,16 +105,19 @@ below.
    * - S1
      - A 5 mV offset of the first amplifier leaves about 8 mV of differential
        output at cycle 20, which a wake bench without mismatch never sees.
-     - Open. The ``wake`` bench runs without mismatch and reads its final
-       value 0.8 ms after enable, so it cannot see this case yet. Listed in
-       ``signoff/pending`` as ``wake_mismatch``.
+     - Open. The own row ``wake_mismatch`` runs wake case 1 on four mismatch
+       samples at tt and reads the final value more than 2 ms after release.
+       The reset no longer stores the offset-driven switch drop (Design Notes
+       section 4), but the samples still take 10, 45, 27 and 5 cycles,
+       because the offsets settle through the filter poles (Design Notes
+       section 5). Listed in ``signoff/pending``.
    * - S2
      - A slow supply ramp with ``en`` high completes the sequence before the
        amplifiers have headroom.
      - ``bias_ok`` includes a supply-good condition (1.48 V at tt, 1.57 V at
        ss_cold, 1.41 V at ff_hot, bench ``startup``), and bench ``wake``
        case 3 ramps the supply over 2 ms with ``en`` high. That case is held
-       to the wake limit by the own row ``wake_ramp`` and settles 4, 3 and 4
+       to the wake limit by the own row ``wake_ramp`` and settles 4, 4 and 4
        cycles after the end of the ramp at tt, ss_cold and ff_hot.
    * - S3
      - The valid instant of the output is not defined at the pins.

@@ -31,28 +31,25 @@ The channel is built as shown below. Leaf blocks are in capitals.
 
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
-in ngspice with the kit's models by `signoff run signoff/lowpass.toml` in a
-clean clone of the repository at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The
-DC-gain figures are that run's eight waveforms read again by the present
-`hogback/post.py`, whose fit was widened after the run (Design Notes,
-section 4). The wake figures (case 1 / case 2, and case 3) come from
-`signoff sim signoff/lowpass.toml wake --corner CORNER` of the present
-bench, which runs case 3 on its own, because the clean-clone run's wake
-bench, with two channels in one deck, hit its 60-minute limit. The sequencer's bench, its flow and the model rows are not built
-yet. `signoff/pending` lists every row that is not met or not yet measured.
+in ngspice with the kit's models by `.ci/run` (`signoff run
+signoff/lowpass.toml`) in a clean clone of commit 4987f80, at tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
+85 C, low passives). The sequencer's bench, its flow and the model rows are
+not built yet. `signoff/pending` lists every row that is not met or not yet
+measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.83 dB | -5.96 dB | -5.78 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.61 dB | 48.48 dB | 48.50 dB | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.010 to +0.077 dB | not run | not run | `dcgain` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.48 dB | 48.49 dB | 48.49 dB | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.009 to +0.071 dB | not run | not run | `dcgain` |
 | Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 5 / 7 cycles | 5 / 6 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
-| Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 81.3 dB | 79.4 dB | `loop` |
-| Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 80.6 deg | 77.3 deg | `loop` |
-| CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 95.7 deg | 91.5 deg | `loop` |
-| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.20 us | 0.94 us | `startup` |
+| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
+| Wake-up, case 1, 4 mismatch samples (own row) | at most 20 cycles | 10, 45, 27, 5 cycles (not met) | not run | not run | `wake` |
+| Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
+| Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
+| CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
+| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
 | Supply current, enabled | at most 80 uA, tt | 67.2 uA | 45.2 uA | 92.4 uA | `power` |
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0012 uA | 0.058 uA | `power` |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
@@ -103,5 +100,10 @@ clock periods (545 points a period). The same run with ngspice's default
 state (Design Notes, section 2). With eight runs sharing the machine a
 run takes about 40 % longer. The long benches set `minutes` from these
 figures, and their simulated times are 2.8 ms (`response`), 2.0 ms for each of
-eight samples (`dcgain`), 2.3 ms in each of two runs (`wake`) and 1.5 ms
-(`power`).
+eight samples (`dcgain`), 2.3 ms in each wake run (cases 1 and 2 together,
+case 3, and case 1 alone on four mismatch samples) and 1.5 ms (`power`).
+
+The whole of `.ci/run` in a clean clone of commit 4987f80, with an empty HOME
+on this 8-core machine, took 4509 s (75 minutes), over the specification's
+30-minute aim. Each wake run on a mismatch sample took about 35 CPU-minutes
+when run by `signoff sim` with eight runs sharing the machine.
