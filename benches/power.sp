@@ -7,15 +7,15 @@ power: supply current enabled and powered down with the clock held
 * ============================================================================
 * Stimulus
 * ============================================================================
-* Enabled until 0.5 ms, then powered down with the clock held high until
-* 1.0 ms and held low after. Each current is averaged over the last 0.1 ms
+* Enabled until 0.3 ms, then powered down with the clock held high until
+* 0.65 ms and held low after. Each current is averaged over the last 0.1 ms
 * of its state, from the channel's own supply.
-.param vdd=1.8 fclk=60k vdrv_level={vdd}
+.param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd}
 Vdd   vdd  0 {vdd}
 Vdrv  vdrv 0 {vdd}
-Ven   en_src   0 pwl(0 0 20u 0 22u {vdd} 0.5m {vdd} 0.502m 0)
-Vrun  clk_run  0 pwl(0 {vdd} 0.505m {vdd} 0.507m 0)
-Vhold clk_hold 0 pwl(0 {vdd} 1.0m {vdd} 1.002m 0)
+Ven   en_src   0 pwl(0 0 20u 0 22u {vdd} 0.3m {vdd} 0.302m 0)
+Vrun  clk_run  0 pwl(0 {vdd} 0.305m {vdd} 0.307m 0)
+Vhold clk_hold 0 pwl(0 {vdd} 0.65m {vdd} 0.652m 0)
 
 Vcm   cm   0 {vdd/2}
 Rsp   cm   inp 1k
@@ -24,10 +24,10 @@ Rsn   cm   inn 1k
 .control
 set num_threads=1
 save i(vdd)
-tran 20n 1.5m 0 100n
-meas tran ion  avg i(vdd) from=0.4m to=0.5m
-meas tran ioffh avg i(vdd) from=0.9m to=1.0m
-meas tran ioffl avg i(vdd) from=1.4m to=1.5m
+tran 20n 1.0m 0 500n
+meas tran ion  avg i(vdd) from=0.2m to=0.3m
+meas tran ioffh avg i(vdd) from=0.55m to=0.65m
+meas tran ioffl avg i(vdd) from=0.9m to=1.0m
 let idd_on_ua = -ion*1e6
 let idd_off_ua_high = -ioffh*1e6
 let idd_off_ua_low = -ioffl*1e6

@@ -9,7 +9,7 @@ response: gain at 1 kHz and 4 kHz against the DC gain
 * ============================================================================
 * A step of D and both tones from the start; the post fits the last
 * millisecond, 1.7 ms after the release of the integrators.
-.param vdd=1.8 fclk=60k vdrv_level={vdd}
+.param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd}
 .param d=0.1 a1k=0.2 a4k=0.4
 Vdd   vdd  0 {vdd}
 Vdrv  vdrv 0 {vdd}
@@ -30,7 +30,7 @@ Rsn   t4n  inn 1k
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 20n 2.8m 0 100n
+tran 20n 2.8m 0 500n
 let vout = v(outp) - v(outn)
 wrdata response.txt v(clk) vout
 .endc

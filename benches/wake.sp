@@ -8,17 +8,15 @@ wake: clock cycles from enable to a settled output, three wake cases
 * Stimulus
 * ============================================================================
 * case 12: supply ramp in 20 us with en low, enable at 60 us (case 1),
-* power-down from 0.5 ms to 1.5 ms with the clock held high, enable again
+* power-down from 0.45 ms to 1.45 ms with the clock held high, enable again
 * (case 2). case 3: supply ramp over 2 ms with en and the clock running
-* throughout. case 4: case 1 without the power-down, so that the final value
-* is read more than 2 ms after the integrators are released, for mismatch
-* samples.
+* throughout. Case 1 on mismatch samples runs in the dcgain bench.
 * Inputs sit at common mode through 1 kOhm.
-.param vdd=1.8 fclk=60k vdrv_level={vdd} case=12
+.param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd} case=12
 .param ramp={case == 3 ? 2m : 20u}
 .param low={case == 3 ? vdd : 0}
-.param off={case == 4 ? 5m : 0.5m}
-.param on={case == 4 ? 6m : 1.5m}
+.param off=0.45m on=1.45m
+.csparam stop={case == 3 ? 2.3m : 1.85m}
 Vdd   vdd      0 pwl(0 0 {ramp} {vdd})
 Vcm   cm       0 pwl(0 0 {ramp} {vdd/2})
 Vrun  clk_run  0 pwl(0 {vdd} {off+5u} {vdd} {off+7u} {low} {on-20u} {low} {on-18u} {vdd})
@@ -35,7 +33,7 @@ save v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst)
 + v(xdut.xs1.g2p) v(xdut.xs1.g2n) v(xdut.xs1.xcore.o2p) v(xdut.xs1.xcore.o2n) v(xdut.xs1.g3p) v(xdut.xs1.g3n) v(xdut.mid_p) v(xdut.mid_n)
 + v(xdut.xs2.g1p) v(xdut.xs2.g1n) v(xdut.xs2.o1p) v(xdut.xs2.o1n)
 + v(xdut.xs2.g2p) v(xdut.xs2.g2n) v(xdut.xs2.xcore.o2p) v(xdut.xs2.xcore.o2n) v(xdut.xs2.g3p) v(xdut.xs2.g3n)
-tran 20n 2.3m 0 100n
+tran 20n $&stop 0 500n
 wrdata wake.txt v(clk) v(en) v(vdd) v(outp) v(outn) v(ready)
 
 * section 1 at the integrator release
