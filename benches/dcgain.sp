@@ -1,4 +1,4 @@
-dcgain: untrimmed DC gain from a positive and a negative input step
+dcgain: untrimmed DC gain and wake-up count on one mismatch sample
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/section.spice
 .include ../spice/channel.spice
@@ -7,27 +7,31 @@ dcgain: untrimmed DC gain from a positive and a negative input step
 * ============================================================================
 * Stimulus
 * ============================================================================
-* +D until 1.1 ms, -D after. The post fits the samples from 0.6 ms on to the
-* ideal response of the same input, so the offset cancels and the step
-* transients need not have died out.
-.param vdd=1.8 fclk=60k vdrv_level={vdd} d=0.2
-Vdd   vdd  0 {vdd}
+* Supply ramp in 20 us with en low and enable at 60 us, as wake case 1.
+* The input sits at common mode until 0.6 ms, then steps to +D and at
+* 1.3 ms to -D. The post fits the samples from 0.3 ms on to the ideal
+* response of the same input, so the offset is the final value of the wake
+* case and cancels from the gain, and the step transients need not have died
+* out.
+.param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd} d=0.2
+Vdd   vdd  0 pwl(0 0 20u {vdd})
 Vdrv  vdrv 0 {vdd}
-Ven   en_src 0 pwl(0 0 20u 0 22u {vdd})
+Ven   en_src 0 pwl(0 0 60u 0 62u {vdd})
 Vrun  clk_run  0 {vdd}
 Vhold clk_hold 0 0
 
-Vcm   cm   0 {vdd/2}
-Vdp   dp   cm pwl(0 {d/2} 1.1m {d/2} 1.102m {-d/2})
+Vcm   cm   0 pwl(0 0 20u {vdd/2})
+Vdp   dp   cm pwl(0 0 0.6m 0 0.602m {d/2} 1.3m {d/2} 1.302m {-d/2})
 Rsp   dp   inp 1k
-Vdn   dn   cm pwl(0 {-d/2} 1.1m {-d/2} 1.102m {d/2})
+Vdn   dn   cm pwl(0 0 0.6m 0 0.602m {-d/2} 1.3m {-d/2} 1.302m {d/2})
 Rsn   dn   inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.int_rst)
-tran 20n 2.0m 0 100n
+save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready)
+tran 20n 2.0m 0 500n
 let vout = v(outp) - v(outn)
-wrdata dcgain.txt v(clk) vout v(xdut.int_rst)
+let vcm = (v(outp) + v(outn)) / 2
+wrdata dcgain.txt v(clk) vout v(xdut.int_rst) vcm v(en) v(ready)
 .endc
 .end

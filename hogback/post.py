@@ -19,8 +19,11 @@ STEP = 0.2
 RESPONSE_STEP = 0.1
 TONES = {1000.0: 0.2, 4000.0: 0.4}
 RESPONSE_WINDOW = (1.8e-3, 2.8e-3)
-DCGAIN_SWITCH = 1.1e-3
-DCGAIN_FIT_FROM = 0.6e-3
+# dcgain.sp holds the input at common mode until DCGAIN_POSITIVE, so the
+# same run gives the wake-up count on each mismatch sample
+DCGAIN_POSITIVE = 0.6e-3
+DCGAIN_NEGATIVE = 1.3e-3
+DCGAIN_FIT_FROM = 0.3e-3
 # relative change of C1 and S22 for the two dynamic columns of the fit
 DCGAIN_NUDGE = 1e-3
 
@@ -85,31 +88,52 @@ def free_responses(instants, release, count=8):
     return columns
 
 
-def dcgain(time, clock, vout, reset, vdd):
-    """DC gain from a +STEP and a -STEP input, fitted to the ideal response.
+def dcgain_stimulus(instants):
+    return np.where(instants < DCGAIN_POSITIVE, 0.0, np.where(instants < DCGAIN_NEGATIVE, STEP, -STEP))
+
+
+def dcgain_fit(instants, samples, release):
+    """Gain and offset of the channel, fitted to the ideal response.
 
     Samples from DCGAIN_FIT_FROM on are fitted as gain times the ideal
     output, plus two columns for a small shift of the poles (C1 and S22
     nudged), the free responses from any state left at release, and an
     offset. The pole and free-response columns settle to zero, so the gain
-    is the DC gain, and no transient needs to have died out.
+    is the DC gain and the offset is the output for an input at common mode,
+    and no transient needs to have died out.
     """
-    instants, samples = measure.read_ph1(time, vout, clock, vdd)
-    releases = measure.edges(time, reset, vdd / 2, "fall")
-    if len(releases) != 1:
-        raise measure.MeasureError(f"expected one integrator release, saw {len(releases)}")
-    stimulus = lambda t: np.where(t < DCGAIN_SWITCH, STEP, -STEP)
-    ideal = ideal_output(instants, releases[0], stimulus)
-    shifts = [ideal_output(instants, releases[0], stimulus, name) - ideal for name in ("c1", "s22")]
-    free = free_responses(instants, releases[0])
+    ideal = ideal_output(instants, release, dcgain_stimulus)
+    shifts = [ideal_output(instants, release, dcgain_stimulus, name) - ideal for name in ("c1", "s22")]
+    free = free_responses(instants, release)
     keep = instants > DCGAIN_FIT_FROM
     if keep.sum() < 40:
         raise measure.MeasureError("too few samples for the DC gain fit")
     columns = np.column_stack([ideal[keep], *(column[keep] for column in shifts + free), np.ones(keep.sum())])
     solution, *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
     residual = samples[keep] - columns @ solution
-    return {"dc_gain_db": measure.db(solution[0]), "offset_mv": 1e3 * solution[-1],
-            "fit_residual_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2)))}
+    return solution[0], solution[-1], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def dcgain(time, clock, vout, reset, common, enable, ready, vdd):
+    """DC gain from a +STEP and a -STEP input, and the wake-up count before them.
+
+    The input sits at common mode from the enable until DCGAIN_POSITIVE. The
+    differential output's final value for that input is the fitted offset,
+    and the common mode's is its mean over the last samples before the step.
+    """
+    instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    releases = measure.edges(time, reset, vdd / 2, "fall")
+    if len(releases) != 1:
+        raise measure.MeasureError(f"expected one integrator release, saw {len(releases)}")
+    gain, offset, residual = dcgain_fit(instants, samples, releases[0])
+    figures = [("dc_gain_db", measure.db(gain)), ("offset_mv", 1e3 * offset), ("fit_residual_mv", 1e3 * residual)]
+
+    rises = measure.edges(time, enable, vdd / 2, "rise")
+    if len(rises) != 1:
+        raise measure.MeasureError(f"expected one enable, saw {len(rises)}")
+    cm = np.interp(instants, time, common)
+    return figures + wake_figures(instants, cm + samples / 2, cm - samples / 2, rises[0], DCGAIN_POSITIVE,
+                                  time, ready, vdd, final_differential=offset)
 
 
 WAKE_CM_MV = 10.0
@@ -117,12 +141,13 @@ WAKE_DIFF_MV = 5.0
 WAKE_FINAL_SAMPLES = 4
 
 
-def wake_cycles(instants, outp, outn, start, stop):
-    """Clock cycles from start until the output stays settled up to stop.
+def settled_from(instants, outp, outn, start, stop, final_differential=None):
+    """First ph1 sample after start from which the output stays settled up to stop.
 
-    The final value is the mean of the last ph1 samples before stop. Common
-    mode must stay within WAKE_CM_MV and the differential output within
-    WAKE_DIFF_MV of it.
+    The final values are the means of the last ph1 samples before stop, or
+    final_differential where the caller knows it. Common mode must stay
+    within WAKE_CM_MV and the differential output within WAKE_DIFF_MV of
+    them. Returns None when the record ends outside either tolerance.
     """
     keep = (instants > start) & (instants < stop)
     if keep.sum() < 2 * WAKE_FINAL_SAMPLES:
@@ -130,51 +155,82 @@ def wake_cycles(instants, outp, outn, start, stop):
     times = instants[keep]
     common = (outp[keep] + outn[keep]) / 2
     differential = outp[keep] - outn[keep]
-    first = max(measure.settle_index(common, np.mean(common[-WAKE_FINAL_SAMPLES:]), WAKE_CM_MV / 1e3),
-                measure.settle_index(differential, np.mean(differential[-WAKE_FINAL_SAMPLES:]), WAKE_DIFF_MV / 1e3))
-    return int(np.ceil((times[first] - start) * FCLK - 1e-6))
+    if final_differential is None:
+        final_differential = np.mean(differential[-WAKE_FINAL_SAMPLES:])
+    try:
+        first = max(measure.settle_index(common, np.mean(common[-WAKE_FINAL_SAMPLES:]), WAKE_CM_MV / 1e3),
+                    measure.settle_index(differential, final_differential, WAKE_DIFF_MV / 1e3))
+    except measure.MeasureError:
+        return None
+    return times[first]
+
+
+def wake_cycles(instants, outp, outn, start, stop, final_differential=None):
+    """Clock cycles from start until the output stays settled up to stop."""
+    settled = settled_from(instants, outp, outn, start, stop, final_differential)
+    if settled is None:
+        raise measure.MeasureError("the record ends outside the wake tolerance")
+    return cycles_after(start, settled)
+
+
+def cycles_after(start, instant):
+    return int(np.ceil((instant - start) * FCLK - 1e-6))
+
+
+def wake_figures(instants, outp, outn, start, stop, time, ready, vdd, final_differential=None):
+    """Wake-up count, the ready count, and the margin of ready.
+
+    ready_margin_cycles is the time from the first settled ph1 sample to the
+    first ph1 sample read after ready rises, so it is negative where ready
+    rises before the output has settled. An output still outside the
+    tolerance at stop counts the whole window plus one cycle, a lower bound,
+    and settled_in_window is 0.
+    """
+    settled = settled_from(instants, outp, outn, start, stop, final_differential)
+    rises = measure.edges(time, ready, vdd / 2, "rise")
+    rises = rises[(rises > start - 2 / FCLK) & (rises < stop)]
+    if len(rises) == 0:
+        raise measure.MeasureError(f"ready does not rise between {start} and {stop} s")
+    first_read = instants[instants > rises[0]]
+    if len(first_read) == 0:
+        raise measure.MeasureError("no ph1 sample after ready rises")
+    figures = [("ready_cycles", (rises[0] - start) * FCLK)]
+    if settled is None:
+        return figures + [("cycles", cycles_after(start, stop) + 1), ("settled_in_window", 0),
+                          ("ready_margin_cycles", (first_read[0] - stop) * FCLK)]
+    return figures + [("cycles", cycles_after(start, settled)), ("settled_in_window", 1),
+                      ("ready_margin_cycles", (first_read[0] - settled) * FCLK)]
 
 
 def wake(time, columns, vdd, case="12"):
-    """Cycles for the wake cases of one run of wake.sp.
+    """Figures of the wake cases of one run of wake.sp.
 
     Run "12" holds case 1 (enable after a supply ramp with en low) and case 2
-    (enable after a power-down that followed operation); run "3" holds case 3
-    (a slow supply ramp with en already high), counted from the end of the
-    ramp. Run "4" holds case 1 alone, with no power-down before the end.
+    (enable after a power-down that followed operation), each with its ready
+    count and margin. Run "3" holds case 3 (a slow supply ramp with en
+    already high), counted from the end of the ramp. ready rises during that
+    ramp, while the output common mode still follows the supply, so that run
+    gives the count alone.
     """
     clock, enable, supply, outp, outn, ready = columns
     instants, _ = measure.read_ph1(time, clock, clock, vdd)
-    sample = lambda value: np.interp(instants, time, value)
+    outp, outn = np.interp(instants, time, outp), np.interp(instants, time, outn)
     if case == "3":
-        starts = [time[np.nonzero(supply >= 0.995 * supply.max())[0][0]]]
-        stops = [time[-1]]
-    elif case == "12":
-        rises = measure.edges(time, enable, vdd / 2, "rise")
-        falls = measure.edges(time, enable, vdd / 2, "fall")
-        if len(rises) != 2 or len(falls) != 1:
-            raise measure.MeasureError(f"expected two enables and one power-down, saw {len(rises)} and {len(falls)}")
-        starts, stops = list(rises), [falls[0], time[-1]]
-    elif case == "4":
-        rises = measure.edges(time, enable, vdd / 2, "rise")
-        falls = measure.edges(time, enable, vdd / 2, "fall")
-        if len(rises) != 1 or len(falls):
-            raise measure.MeasureError(f"expected one enable and no power-down, saw {len(rises)} and {len(falls)}")
-        starts, stops = list(rises), [time[-1]]
-    else:
+        start = time[np.nonzero(supply >= 0.995 * supply.max())[0][0]]
+        return [("cycles", wake_cycles(instants, outp, outn, start, time[-1]))]
+    if case != "12":
         raise measure.MeasureError(f"unknown wake run {case}")
+    rises = measure.edges(time, enable, vdd / 2, "rise")
+    falls = measure.edges(time, enable, vdd / 2, "fall")
+    if len(rises) != 2 or len(falls) != 1:
+        raise measure.MeasureError(f"expected two enables and one power-down, saw {len(rises)} and {len(falls)}")
     figures = []
-    ready_rises = measure.edges(time, ready, vdd / 2, "rise")
-    for start, stop in zip(starts, stops):
-        figures.append(("cycles", wake_cycles(instants, sample(outp), sample(outn), start, stop)))
-        later = ready_rises[(ready_rises > start - 2 / FCLK) & (ready_rises < stop)]
-        if len(later):
-            figures.append(("ready_cycles", (later[0] - start) * FCLK))
+    for start, stop in zip(rises, [falls[0], time[-1]]):
+        figures += wake_figures(instants, outp, outn, start, stop, time, ready, vdd)
     return figures
 
 
-BENCHES = {"response": response, "dcgain": dcgain}
-COLUMNS = {"response": 2, "dcgain": 3, "wake": 6}
+COLUMNS = {"response": 2, "dcgain": 6, "wake": 6}
 
 
 def main(argv):
@@ -193,8 +249,10 @@ def main(argv):
     time, columns = measure.read_columns(folder / f"{bench}.txt", COLUMNS[bench])
     if bench == "wake":
         figures = wake(time, columns, vdd, case)
+    elif bench == "dcgain":
+        figures = dcgain(time, *columns, vdd)
     else:
-        figures = BENCHES[bench](time, *columns, vdd).items()
+        figures = response(time, *columns, vdd).items()
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

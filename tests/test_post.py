@@ -60,21 +60,34 @@ def test_response_short_record_fails():
 # DC gain
 # ============================================================================
 RELEASE = 0.1e-3
+ENABLE = RELEASE - 5.3 / FCLK
+READY_AFTER = 9.0 / FCLK
 
 
-def dc_record(gain, offset):
+def dc_record(gain, offset, error=lambda t: 0.0, channel=None):
+    """Columns of one dcgain run: the ideal channel's output scaled by gain,
+    plus offset after release and an error term, at a common mode of 0.9 V."""
     def value(t):
         instants = np.unique(t)
-        ideal = post.ideal_output(instants, RELEASE, lambda s: np.where(s < post.DCGAIN_SWITCH, post.STEP, -post.STEP))
-        return np.interp(t, instants, gain * ideal + offset * (instants > RELEASE))
+        if channel is None:
+            out = post.ideal_output(instants, RELEASE, post.dcgain_stimulus)
+        else:
+            out = channel(instants)
+        return np.interp(t, instants, gain * out + offset * (instants > RELEASE) + error(instants))
     time, clock, vout = waveform(2.0e-3, value)
     reset = np.where(time < RELEASE - 0.25 / FCLK, VDD, 0.0)
-    return time, clock, vout, reset
+    enable = np.where(time > ENABLE, VDD, 0.0)
+    ready = np.where(time > ENABLE + READY_AFTER, VDD, 0.0)
+    return time, clock, vout, reset, np.full_like(time, 0.9), enable, ready
+
+
+def dc_figures(*record):
+    return dict(post.dcgain(*record, VDD))
 
 
 @pytest.mark.parametrize("gain", [0.97, 1.03])
 def test_dcgain_known_answer(gain):
-    figures = post.dcgain(*dc_record(gain, 0.004), VDD)
+    figures = dc_figures(*dc_record(gain, 0.004))
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.005)
     assert figures["offset_mv"] == pytest.approx(4.0, abs=0.05)
 
@@ -84,31 +97,23 @@ def test_dcgain_tolerates_shifted_poles():
     for caps in sections:
         caps["c1"] *= 1.01
         caps["c2"] *= 0.99
-    def value(t):
-        instants = np.unique(t)
+    def channel(instants):
         after = instants > RELEASE
         out = np.zeros(len(instants))
-        drive = np.where(instants[after] < post.DCGAIN_SWITCH, post.STEP, -post.STEP)
-        out[after] = 0.98 * post.section.cascade(sections, drive)
-        return np.interp(t, instants, out)
-    time, clock, vout = waveform(2.0e-3, value)
-    reset = np.where(time < RELEASE - 0.25 / FCLK, VDD, 0.0)
-    assert post.dcgain(time, clock, vout, reset, VDD)["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=0.01)
+        out[after] = post.section.cascade(sections, post.dcgain_stimulus(instants[after]))
+        return out
+    figures = dc_figures(*dc_record(0.98, 0.0, channel=channel))
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=0.01)
 
 
 def test_dcgain_absorbs_charge_left_by_reset():
-    def value(t):
-        instants = np.unique(t)
-        ideal = post.ideal_output(instants, RELEASE, lambda s: np.where(s < post.DCGAIN_SWITCH, post.STEP, -post.STEP))
-        kick = post.free_responses(instants, RELEASE)[0] * -0.2
-        return np.interp(t, instants, 1.02 * ideal + kick)
-    time, clock, vout = waveform(2.0e-3, value)
-    reset = np.where(time < RELEASE - 0.25 / FCLK, VDD, 0.0)
-    assert post.dcgain(time, clock, vout, reset, VDD)["dc_gain_db"] == pytest.approx(20 * math.log10(1.02), abs=0.005)
+    kick = lambda instants: post.free_responses(instants, RELEASE)[0] * -0.2
+    figures = dc_figures(*dc_record(1.02, 0.0, error=kick))
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1.02), abs=0.005)
 
 
 def test_dcgain_half_gain():
-    assert post.dcgain(*dc_record(0.5, 0.0), VDD)["dc_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert dc_figures(*dc_record(0.5, 0.0))["dc_gain_db"] == pytest.approx(-6.02, abs=0.01)
 
 
 def test_dcgain_wrong_sign_fails():
@@ -117,9 +122,36 @@ def test_dcgain_wrong_sign_fails():
 
 
 def test_dcgain_without_release_fails():
-    time, clock, vout, reset = dc_record(1.0, 0.0)
+    time, clock, vout, reset, *rest = dc_record(1.0, 0.0)
     with pytest.raises(measure.MeasureError):
-        post.dcgain(time, clock, vout, np.full_like(reset, VDD), VDD)
+        post.dcgain(time, clock, vout, np.full_like(reset, VDD), *rest, VDD)
+
+
+@pytest.mark.parametrize("settles_at, cycles", [(12.0, 13), (4.0, 5)])
+def test_dcgain_wake_count_against_the_fitted_offset(settles_at, cycles):
+    # 8 mV of error on top of a 3 mV offset until settles_at cycles after enable
+    error = lambda instants: np.where(instants < ENABLE + settles_at / FCLK, 0.008, 0.0)
+    figures = dc_figures(*dc_record(1.0, 0.003, error=error))
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["cycles"] == cycles
+    assert figures["settled_in_window"] == 1
+    assert figures["ready_cycles"] == pytest.approx(9.0, abs=0.02)
+    # ready is read first at 10.5 periods, the output settles at settles_at + 1.5
+    assert figures["ready_margin_cycles"] == pytest.approx(9.0 - settles_at, abs=0.01)
+
+
+def test_dcgain_ready_before_settling_gives_a_negative_margin():
+    error = lambda instants: np.where(instants < ENABLE + 20 / FCLK, 0.008, 0.0)
+    figures = dc_figures(*dc_record(1.0, 0.0, error=error))
+    assert figures["cycles"] == 21
+    assert figures["ready_margin_cycles"] == pytest.approx(-11.0, abs=0.01)
+
+
+def test_dcgain_unsettled_window_is_a_lower_bound():
+    error = lambda instants: np.where(instants < post.DCGAIN_POSITIVE, 0.008, 0.0)
+    figures = dc_figures(*dc_record(1.0, 0.0, error=error))
+    assert figures["settled_in_window"] == 0
+    assert figures["cycles"] > (post.DCGAIN_POSITIVE - ENABLE) * FCLK
 
 
 # ============================================================================
@@ -162,27 +194,37 @@ def test_wake_unsettled_record_fails():
 
 
 def wake_record(enable_edges):
-    """Columns of one wake run: clock, enable, supply, outputs and ready."""
+    """Columns of one wake run: clock, enable, supply, outputs and ready.
+
+    After each enable the outputs settle at 7 (common mode) and 9 cycles
+    (differential), and ready rises 5 cycles after the enable.
+    """
     time = np.arange(0, 200 / FCLK, 0.01 / FCLK)
     clock = np.where((time * FCLK) % 1 < 0.5, VDD, 0.0)
-    enable = np.zeros_like(time)
+    enable, ready = np.zeros_like(time), np.zeros_like(time)
+    outp, outn = np.full_like(time, 0.9), np.full_like(time, 0.9)
     for rise, fall in enable_edges:
-        enable[(time >= rise) & (time < fall)] = VDD
-    start = enable_edges[0][0]
-    outp, outn = settling(time, start, 7, 9)
-    ready = np.where(time > start + 5 / FCLK, VDD, 0.0)
+        on = (time >= rise) & (time < fall)
+        enable[on] = VDD
+        ready[on & (time > rise + 5 / FCLK)] = VDD
+        settling_p, settling_n = settling(time, rise, 7, 9)
+        outp[on], outn[on] = settling_p[on], settling_n[on]
     return time, (clock, enable, np.full_like(time, VDD), outp, outn, ready)
 
 
-def test_wake_single_enable_run():
+def test_wake_both_enables():
+    time, columns = wake_record([(3.2 / FCLK, 60 / FCLK), (100.2 / FCLK, 1.0)])
+    figures = post.wake(time, columns, VDD, "12")
+    assert [value for name, value in figures if name == "cycles"] == [10, 10]
+    assert [value for name, value in figures if name == "ready_cycles"] == pytest.approx([5, 5], abs=0.02)
+    # ready is first read at 8.5 periods, the output settles at 12.5
+    assert [value for name, value in figures if name == "ready_margin_cycles"] == pytest.approx([-4, -4], abs=0.02)
+
+
+def test_wake_refuses_a_missing_power_down():
     time, columns = wake_record([(3.2 / FCLK, 1.0)])
-    figures = dict(post.wake(time, columns, VDD, "4"))
-    assert figures["cycles"] == 10
-    assert figures["ready_cycles"] == pytest.approx(5, abs=0.02)
-
-
-def test_wake_single_enable_run_refuses_a_power_down():
-    time, columns = wake_record([(3.2 / FCLK, 100 / FCLK)])
+    with pytest.raises(measure.MeasureError):
+        post.wake(time, columns, VDD, "12")
     with pytest.raises(measure.MeasureError):
         post.wake(time, columns, VDD, "4")
 
