@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from hogback import caparray, design, measure, section
+from hogback import offsets as offsets_module
 
 FS = 60e3
 PERIODS = 1200
@@ -127,3 +128,55 @@ def test_offsets_settle_through_the_poles():
     errors = [error for _, error in section.offset_settling(sections)]
     assert errors[0] > 1.0
     assert errors[5] == pytest.approx(0.0, abs=1e-9)
+
+
+# ============================================================================
+# Wake-up with random offsets
+# ============================================================================
+def test_settled_state_leaves_nothing_to_settle():
+    caps = design.capacitors(1)
+    offsets = (1e-3, -2e-3, 0.5e-3)
+    v1, v2, held, plate = section.settled_state(caps, offsets)
+    assert v2 == pytest.approx(2e-3, rel=1e-9)
+    assert v1 == pytest.approx((caps["s22"] * 2e-3 + (caps["alpha"] * caps["beta"] / (caps["alpha"] + caps["beta"])
+                                + caps["i12"] + caps["s22"]) * 2e-3) / caps["i12"], rel=1e-9)
+    out = section.simulate(caps, np.zeros(50), offsets=offsets, start=(v1, v2, held, plate))
+    assert np.ptp(out) == pytest.approx(0.0, abs=1e-12)
+    assert out[0] == pytest.approx(2.5e-3, rel=1e-9)
+
+
+def test_autozero_leaves_open_loop_residue():
+    offsets = np.zeros(6)
+    offsets[5] = 1.0
+    plain = offsets_module.run(offsets_module.plain(), offsets)
+    zeroed = offsets_module.run(offsets_module.autozero(), offsets)
+    assert plain[-1] == pytest.approx(1.0, abs=1e-9)
+    assert zeroed[-1] == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_boost_keeps_the_response():
+    gain, reject = offsets_module.response(offsets_module.boost(6, 14))
+    assert gain == pytest.approx(-6.02, abs=0.01)
+    assert reject == pytest.approx(48.7, abs=0.05)
+
+
+def test_wake_fractions_at_tt():
+    sigma = offsets_module.SIGMA["tt"]
+    plain = offsets_module.settling(offsets_module.run(offsets_module.plain(), offsets_module.draw(sigma)))
+    boosted = offsets_module.settling(offsets_module.run(offsets_module.boost(6, 14), offsets_module.draw(sigma)))
+    assert plain["within"] == pytest.approx(0.328, abs=0.01)
+    assert plain["period_99"] == 48
+    assert boosted["within"] == 1.0
+    assert boosted["period_all"] == 14
+
+
+def test_needed_sigma():
+    assert offsets_module.needed_sigma() == pytest.approx(0.88e-3, abs=0.01e-3)
+
+
+def test_seeded_draw_repeats():
+    first = offsets_module.evaluate(offsets_module.cds(), 5e-3)
+    again = offsets_module.evaluate(offsets_module.cds(), 5e-3)
+    other = offsets_module.evaluate(offsets_module.cds(), 5e-3, seed=offsets_module.SEED + 1)
+    assert first == again
+    assert first != other
