@@ -11,7 +11,7 @@ CORNER   ?= tt
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays test signoff check plots clean
+.PHONY: all build setup arrays test signoff check plots crossings slow-clock mismatch-corners clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -51,6 +51,25 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# ============================================================================
+# Long runs outside CI, results recorded in the design notes
+# ============================================================================
+JOBS              ?= 4
+CROSSING_BENCHES  := loop startup wake response
+
+crossings: build
+	corners=$$($(PYTHON) -m hogback.crossings build/outside.toml) && \
+	signoff sim build/outside.toml $(CROSSING_BENCHES) --corner $$corners --samples 0 -j $(JOBS) --out build/crossings
+	cat build/crossings/spec/table.md
+
+slow-clock: build
+	$(PYTHON) -m hogback.crossings build/outside.toml
+	signoff sim build/outside.toml sequence_edge --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/slow_clock
+
+mismatch-corners: build
+	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners
+	cat build/mismatch_corners/spec/table.md
 
 plots: setup
 	$(PYTHON) -m pip install --quiet -r requirements-doc.txt

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# crossings.py  sign-off configuration for the crossing corners
+# ----------------------------------------------------------------------------
+"""python3 -m hogback.crossings OUT: writes a configuration that adds the
+crossings of the specification's ranges and the slow clock edge bench to
+signoff/lowpass.toml, without its planted faults, for the long runs outside
+CI (`make crossings`, `make slow-clock`). Prints the crossing corners."""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+SOURCE = Path("signoff/lowpass.toml")
+
+# name, process, supply, temperature, passives
+CROSSINGS = (
+    ("ss_1v62_hot",     "ss", 1.62,  85, "high"),
+    ("ff_1v62_hot",     "ff", 1.62,  85, "low"),
+    ("ff_1v98_cold",    "ff", 1.98, -40, "low"),
+    ("ss_low_passive",  "ss", 1.62, -40, "low"),
+    ("ff_high_passive", "ff", 1.98,  85, "high"),
+)
+
+EXTRA_BENCHES = '''
+[[bench]]
+name = "sequence_edge"
+deck = "benches/sequence_edge.sp"
+'''
+
+
+def corner(name, process, vdd, temp, passives):
+    return (f'\n[[corner]]\nname    = "{name}"\nprocess = "{process}"\nvdd     = {vdd:.2f}\n'
+            f'temp    = {temp}\nres     = "{passives}"\ncap     = "{passives}"\n')
+
+
+def configuration(text):
+    faults = re.compile(r"^\[\[fault\]\]\n(?:(?!^\[).*\n?)*", re.MULTILINE)
+    kept = faults.sub("", text)
+    if "fault" in tomllib.loads(kept):
+        raise ValueError("a fault entry was not removed")
+    return (kept.rstrip() + "\n\n# crossings\n" + "".join(corner(*entry) for entry in CROSSINGS)
+            + EXTRA_BENCHES)
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: python3 -m hogback.crossings OUT")
+    Path(argv[0]).write_text(configuration(SOURCE.read_text()))
+    print(",".join(entry[0] for entry in CROSSINGS))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
