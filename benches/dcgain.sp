@@ -8,8 +8,8 @@ dcgain: untrimmed DC gain and wake-up count on one mismatch sample
 * Stimulus
 * ============================================================================
 * Supply ramp in 20 us with en low and enable at 60 us, as wake case 1.
-* The input sits at common mode until 0.6 ms, then steps to +D and at
-* 1.3 ms to -D. The post fits the samples from 0.3 ms on to the ideal
+* The input sits at common mode until 0.45 ms, then steps to +D and at
+* 1.55 ms to -D. The post fits the samples from 0.95 ms on to the ideal
 * response of the same input, so the offset is the final value of the wake
 * case and cancels from the gain, and the step transients need not have died
 * out.
@@ -21,15 +21,15 @@ Vrun  clk_run  0 {vdd}
 Vhold clk_hold 0 0
 
 Vcm   cm   0 pwl(0 0 20u {vdd/2})
-Vdp   dp   cm pwl(0 0 0.6m 0 0.602m {d/2} 1.3m {d/2} 1.302m {-d/2})
+Vdp   dp   cm pwl(0 0 0.45m 0 0.452m {d/2} 1.55m {d/2} 1.552m {-d/2})
 Rsp   dp   inp 1k
-Vdn   dn   cm pwl(0 0 0.6m 0 0.602m {-d/2} 1.3m {-d/2} 1.302m {d/2})
+Vdn   dn   cm pwl(0 0 0.45m 0 0.452m {-d/2} 1.55m {-d/2} 1.552m {d/2})
 Rsn   dn   inn 1k
 
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready)
-tran 20n 2.0m 0 500n
+tran 20n 2.45m 0 500n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata dcgain.txt v(clk) vout v(xdut.int_rst) vcm v(en) v(ready)

@@ -21,9 +21,9 @@ TONES = {1000.0: 0.2, 4000.0: 0.4}
 RESPONSE_WINDOW = (1.8e-3, 2.8e-3)
 # dcgain.sp holds the input at common mode until DCGAIN_POSITIVE, so the
 # same run gives the wake-up count on each mismatch sample
-DCGAIN_POSITIVE = 0.6e-3
-DCGAIN_NEGATIVE = 1.3e-3
-DCGAIN_FIT_FROM = 0.3e-3
+DCGAIN_POSITIVE = 0.45e-3
+DCGAIN_NEGATIVE = 1.55e-3
+DCGAIN_FIT_FROM = 0.95e-3
 # relative change of C1 and S22 for the two dynamic columns of the fit
 DCGAIN_NUDGE = 1e-3
 

@@ -74,7 +74,7 @@ def dc_record(gain, offset, error=lambda t: 0.0, channel=None):
         else:
             out = channel(instants)
         return np.interp(t, instants, gain * out + offset * (instants > RELEASE) + error(instants))
-    time, clock, vout = waveform(2.0e-3, value)
+    time, clock, vout = waveform(2.45e-3, value)
     reset = np.where(time < RELEASE - 0.25 / FCLK, VDD, 0.0)
     enable = np.where(time > ENABLE, VDD, 0.0)
     ready = np.where(time > ENABLE + READY_AFTER, VDD, 0.0)
