@@ -24,11 +24,12 @@ integrators on a ph2-to-ph1 boundary. In reset each integrator's amplifier
 has its inputs on VCMI, its outputs shorted and its first-stage outputs
 shorted, so its input offset leaves no charge on the integrating capacitors.
 
-The amplifiers' offsets (5.5 mV standard deviation at tt, hand bench
-``ota_offset``) move the final output by up to about 30 mV, and the filter
-reaches that value through its own poles. With mismatch the output therefore
-settles later than the specification's 20 cycles in some samples, which is an
-open item (Design Notes, section 5).
+The amplifiers' offsets (5.6 mV standard deviation at tt, 5.4 mV at ss_cold
+and 5.5 mV at ff_hot, hand bench ``ota_offset``) move the final output by
+tens of millivolts, and the filter reaches that value through its own poles.
+With mismatch the output therefore settles later than the specification's
+20 cycles in some samples, and ``ready`` can rise before it has settled. Both
+are open items (Design Notes, section 7).
 
 2. Pins
 =======
@@ -46,7 +47,25 @@ en         input      enable, asynchronous
 ready      output     high from the ninth clock cycle after enable
 =========  =========  ==========================================================
 
-3. Timing
+3. Operating Conditions
+=======================
+
+The channel works over the conditions below. Both reference levels are made
+by a divider of the supply and follow it (Design Notes section 10).
+
+============================  ==================  =====================
+Condition                     Value               Note
+============================  ==================  =====================
+Supply VDD                    1.62 to 1.98 V      1.8 V typical
+Temperature                   -40 to 85 C
+Clock                         60 kHz              50 % duty cycle
+Clock edge at the pin         2 to 8 ns           ``make slow-clock``
+Input and output common mode  VDD/2               0.81 to 0.99 V
+Virtual ground VCMI           5/18 of VDD         0.45 to 0.55 V
+Output valid                  ph1, from 4 us      read at ``clk`` falling
+============================  ==================  =====================
+
+4. Timing
 =========
 
 ph1 is ``clk`` high. The output is valid from 4 us after the rising edge of
@@ -72,7 +91,7 @@ Cycle  Action
 9      ``ready`` asserted
 =====  ====================================================================
 
-4. Characteristics
+5. Characteristics
 ==================
 
 The figures below come from ngspice runs of the schematic (no block is drawn
@@ -179,10 +198,10 @@ output at the end of each ph1 equals the second integrator's output at the
 end of the ph2 before it within 0.5 mV, and the first integrator moves by
 -71.1 mV in the first ph2 against -72.0 mV from the charge model.
 
-5. Design
+6. Design
 =========
 
-5.1 Capacitors
+6.1 Capacitors
 --------------
 
 The branch capacitors of one side are given below in units of 0.1 pF
@@ -216,7 +235,7 @@ plotted below. They are model curves, written by ``make plots``
 
 .. image:: img/step_model.png
 
-5.2 Amplifier
+6.2 Amplifier
 -------------
 
 Every position uses one amplifier: a two-stage Miller-compensated OTA with a
@@ -224,7 +243,7 @@ pfet_01v8_lvt input pair in its own well, 9.7 uA at tt, with a switched-
 capacitor common-mode feedback of 0.2 pF sense and 0.1 pF refresh
 capacitors a side.
 
-6. Verification
+7. Verification
 ===============
 
 The sign-off configuration is ``signoff/lowpass.toml``. Its benches run at

@@ -105,12 +105,11 @@ below.
    * - S1
      - A 5 mV offset of the first amplifier leaves about 8 mV of differential
        output at cycle 20, which a wake bench without mismatch never sees.
-     - Open. The own row ``wake_mismatch`` runs wake case 1 on four mismatch
-       samples at tt and reads the final value more than 2 ms after release.
-       The reset no longer stores the offset-driven switch drop (Design Notes
-       section 4), but the samples still take 10, 45, 27 and 5 cycles,
-       because the offsets settle through the filter poles (Design Notes
-       section 5). Listed in ``signoff/pending``.
+     - Open, as L1 below. The own row ``wake_mismatch`` runs wake case 1 on
+       the eight mismatch samples of bench ``dcgain`` at tt. The reset no
+       longer stores the offset-driven switch drop (Design Notes section 4),
+       but the offsets still settle through the filter poles (Design Notes
+       sections 5 and 7). Listed in ``signoff/pending``.
    * - S2
      - A slow supply ramp with ``en`` high completes the sequence before the
        amplifiers have headroom.
@@ -124,3 +123,102 @@ below.
      - ph1 is ``clk`` high, the output is valid from 4 us after the rising
        edge of ``clk`` until its falling edge, and every bench reads it from
        the ``clk`` pin.
+
+3. Review of the First Landing
+==============================
+
+The first-cut channel was read and rerun at tt and ss_cold. Each finding is
+listed below with the state after the following changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Wake case 1 on four mismatch samples takes 10, 45, 27 and 5 cycles,
+       because the amplifier offsets settle through the filter poles.
+     - Serious
+     - Open. Six candidates were run on the charge model with 400 draws
+       (Design Notes section 7). Only a start-up boost of every integrator
+       branch meets the limit, at more than twice the capacitor area, and it
+       was not built.
+     - Own rows ``wake_mismatch`` and ``ready_margin_mismatch`` (bench
+       ``dcgain``, eight samples at tt, ``make mismatch-corners`` at
+       ss_cold and ff_hot), both listed in ``signoff/pending``
+   * - L2
+     - The sequencer forces ``trtol=1``, which triples the cost of a run.
+     - Serious
+     - The flops' internal nodes carry no capacitance, so coarse steps over
+       the clock edge lose their state. A breakpoint guide in the benches'
+       fixture keeps the steps short at the edges, and the default ``trtol``
+       serves elsewhere (Design Notes sections 2 and 8).
+     - Every channel bench at three corners, ``make slow-clock`` (8 ns
+       edge), the ``response`` comparison of Design Notes section 8
+   * - L3
+     - The preset discards the held CMFB charge, so a wake after operation
+       is no faster than a first power-up.
+     - Minor
+     - Open. The sequencer has no record of a previous operation that
+       survives its reset, nor a limit on the power-down time.
+     - Listed in ``signoff/pending``
+   * - L4
+     - VCMI follows the supply (5/18 of VDD).
+     - Minor
+     - Kept ratiometric, with its reason in Design Notes section 10, and
+       both levels stated against supply in the datasheet.
+     - Datasheet, operating conditions
+   * - L5
+     - The gain at 1 kHz is 0.19 dB from ideal at tt.
+     - Minor
+     - Not a ratio error. The channel charge of the C2 transmission gate
+       adds about 0.13 dB (Design Notes section 9). The window is met at
+       every corner.
+     - Bench ``response`` at three corners
+
+The hand bench ``ota_op`` now holds the enabled amplifier in reset as the
+channel does, with the first-stage short closed and the section's own reset
+switches on its inputs and outputs. Its figures are given below.
+
+.. list-table:: Amplifier in reset, hand bench ``ota_op``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input pair VSG
+     - 0.581 V
+     - 0.765 V
+     - 0.414 V
+   * - Tail VSD
+     - 0.719 V
+     - 0.355 V
+     - 1.066 V
+   * - Output common mode
+     - 0.898 V
+     - 0.806 V
+     - 0.990 V
+   * - First-stage output
+     - 0.549 V
+     - 0.615 V
+     - 0.491 V
+   * - cmc less vbref
+     - 2.0 mV
+     - 1.8 mV
+     - 2.8 mV
+   * - Supply current, enabled
+     - 9.66 uA
+     - 9.19 uA
+     - 10.01 uA
+   * - Supply current, powered down
+     - 0.130 nA
+     - 0.082 nA
+     - 8.09 nA
+
+The offset fix of L1 has not been built, so the review of a changed plan
+that a new circuit would need has not been held yet.

@@ -68,6 +68,18 @@ repository's root:
 | `make` | builds the sequencer netlist and the capacitor arrays, then simulates the whole channel at tt (`response` bench) and prints its figures |
 | `make check` | creates `.venv` with the Python packages, builds everything, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
+The long runs outside CI are make targets, and their results are recorded in
+the design notes:
+
+| Command | What it runs |
+|---|---|
+| `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
+| `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
+| `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
+
+`JOBS` sets how many simulations run at once (4 by default), each on one
+thread.
+
 The project needs `signoff`, the sign-off command installed on the machine,
 which judges the benches and prints a verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
