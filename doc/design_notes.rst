@@ -472,3 +472,87 @@ ss_cold with 0.5 V, hand bench ``ota_op``), and the NMOS virtual-ground
 switches keep the same overdrive share of the supply. The filter's transfer
 depends on capacitor ratios alone, so neither level sets the gain. Both
 levels are given against supply in the datasheet's operating conditions.
+
+11. Crossings
+=============
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges (``make crossings``, schematic, ``signoff sim`` with
+four runs at once). The worst figure of each row at each crossing is given
+below. The passives are those of the process corner except where the name
+says otherwise.
+
+.. list-table:: Crossing figures, schematic
+   :header-rows: 1
+
+   * - Row
+     - ss, 1.62 V, 85 C
+     - ff, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+     - ss, 1.62 V, -40 C, low passives
+     - ff, 1.98 V, 85 C, high passives
+   * - Gain at 1 kHz (dB)
+     - -5.878
+     - -5.825
+     - not measured
+     - -5.690
+     - -5.873
+   * - Rejection at 4 kHz (dB)
+     - 48.52
+     - 48.21
+     - not measured
+     - 46.42
+     - 48.55
+   * - Wake-up, cases 1 and 2 (cycles)
+     - 6
+     - 6
+     - 6
+     - 8
+     - 6
+   * - Wake-up after a 2 ms supply ramp (cycles)
+     - 16
+     - 4
+     - 4
+     - 2
+     - 4
+   * - Ready margin (cycles)
+     - 3
+     - 3
+     - 4
+     - 1
+     - 4
+   * - Amplifier DC gain (dB)
+     - 79.97
+     - 76.16
+     - 81.14
+     - 82.25
+     - 76.81
+   * - Amplifier phase margin (deg)
+     - 78.3
+     - 75.1
+     - 79.5
+     - 76.3
+     - 81.4
+   * - CMFB phase margin (deg)
+     - 94.6
+     - 90.2
+     - 93.0
+     - 89.7
+     - 97.0
+   * - Bias settling (us)
+     - 1.20
+     - 1.02
+     - 0.92
+     - 1.00
+     - 1.16
+
+Every measured row holds at every crossing. The ``response`` run at ff,
+1.98 V and -40 C had not finished after 90 minutes, the bench's time-out,
+while the same bench took about 25 minutes at the other crossings, so the
+gain at 1 kHz there is not measured and stays listed in ``signoff/pending``.
+The ``wake`` run at that crossing finished, so the channel works there. The
+slow supply ramp at ss, 1.62 V and 85 C settles 16 cycles after the end of
+the ramp, against 4 at ss_cold, which is the least margin to the 20-cycle
+limit found. Low passives at ss move the gain at 1 kHz to -5.69 dB, within
+0.19 dB of the window's edge. Its cause was not analysed, and that crossing
+is the first to check after any change of the switches or the arrays.
