@@ -556,3 +556,91 @@ the ramp, against 4 at ss_cold, which is the least margin to the 20-cycle
 limit found. Low passives at ss move the gain at 1 kHz to -5.69 dB, within
 0.19 dB of the window's edge. Its cause was not analysed, and that crossing
 is the first to check after any change of the switches or the arrays.
+
+12. Mismatch Samples at ss_cold and ff_hot
+==========================================
+
+``make mismatch-corners`` ran ``dcgain`` on the eight fixed-seed mismatch
+samples at ss_cold and ff_hot (schematic, ``signoff sim``, six runs at once,
+beside the clean-clone CI run). Samples 5 to 8 at ff_hot were stopped before
+they finished, to free the machine for CI, so ff_hot has four samples. The
+figures of each finished run, read from its post output, are given below.
+A wake-up count of 25 is the lower bound of a sample that had not settled
+within the 0.45 ms common-mode window.
+
+.. list-table:: DC gain and wake-up on mismatch samples, schematic
+   :header-rows: 1
+
+   * - Sample
+     - ss_cold DC gain (dB)
+     - ss_cold wake (cycles)
+     - ss_cold ready margin
+     - ff_hot DC gain (dB)
+     - ff_hot wake (cycles)
+     - ff_hot ready margin
+   * - 1
+     - reset itself
+     -
+     -
+     - +0.003
+     - 11
+     - -2
+   * - 2
+     - +0.007
+     - 25
+     - -15.5
+     - +0.002
+     - 25
+     - -14.5
+   * - 3
+     - +0.016
+     - 25
+     - -14.5
+     - +0.017
+     - 25
+     - -14.5
+   * - 4
+     - -0.017
+     - 5
+     - 4
+     - +0.022
+     - 7
+     - 2
+   * - 5
+     - reset itself
+     -
+     -
+     - stopped
+     -
+     -
+   * - 6
+     - reset itself
+     -
+     -
+     - stopped
+     -
+     -
+   * - 7
+     - +0.027
+     - 25
+     - -14.5
+     - stopped
+     -
+     -
+   * - 8
+     - -0.012
+     - 9
+     - 0
+     - stopped
+     -
+     -
+
+The DC gain holds in every measured sample. The wake-up misses as at tt,
+from the amplifier offsets of note 7. In samples 1, 5 and 6 at ss_cold the
+integrator reset rose again at 1.50, 1.63 and 1.67 ms, with ``en`` high and
+the supply steady at 1.62 V, and the sequence ran again, so ``bias_ok`` fell
+during operation. Its supply-good threshold is 1.57 V at ss_cold without
+mismatch (bench ``startup``), 50 mV below the supply, and mismatch can take
+it to the supply. The post refuses such a run, because it finds two
+integrator releases. The cause was not analysed further, and it is listed in
+``signoff/pending``.
