@@ -29,7 +29,9 @@ and 5.5 mV at ff_hot, hand bench ``ota_offset``) move the final output by
 tens of millivolts, and the filter reaches that value through its own poles.
 With mismatch the output therefore settles later than the specification's
 20 cycles in some samples, and ``ready`` can rise before it has settled. Both
-are open items (Design Notes, section 7).
+are open items (Design Notes, section 7). At ss_cold, three of eight
+mismatch samples dropped ``bias_ok`` during operation at 1.62 V and ran the
+wake sequence again, which is also open (Design Notes, section 12).
 
 2. Pins
 =======
@@ -110,46 +112,58 @@ Each row names its bench. The limits are the specification's.
      - Bench
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
-     - -5.83 dB
-     - -5.96 dB
-     - -5.78 dB
+     - -5.86 dB
+     - -5.88 dB
+     - -5.84 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.48 dB
-     - 48.49 dB
-     - 48.49 dB
+     - 48.55 dB
+     - 48.38 dB
+     - 48.40 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
-     - +0.009 to +0.071 dB
+     - -0.007 to +0.023 dB
      - not run
      - not run
      - ``dcgain``
    * - Output offset, eight mismatch samples
      - none
-     - -24.1 to +27.3 mV
+     - -25.1 to +26.1 mV
      - not run
      - not run
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
      - 5 / 6 cycles
-     - 5 / 7 cycles
+     - 8 / 6 cycles
      - 5 / 6 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
      - 4 cycles
-     - 4 cycles
+     - 3 cycles
      - 4 cycles
      - ``wake``
-   * - Wake-up, case 1, four mismatch samples
+   * - Wake-up, case 1, eight mismatch samples
      - at most 20 cycles
-     - 10, 45, 27, 5 cycles (not met)
+     - 5 to more than 24 cycles (not met)
      - not run
      - not run
+     - ``dcgain``
+   * - Ready margin, cases 1 and 2
+     - at least 0 cycles
+     - 4 / 3 cycles
+     - 1 / 4 cycles
+     - 4 / 4 cycles
      - ``wake``
+   * - Ready margin, eight mismatch samples
+     - at least 0 cycles
+     - -14.5 to +4 cycles (not met)
+     - not run
+     - not run
+     - ``dcgain``
    * - Amplifier DC gain, worst position
      - at least 60 dB
      - 80.6 dB
@@ -171,26 +185,29 @@ Each row names its bench. The limits are the specification's.
    * - Bias settling, worst case
      - at most 10 us
      - 1.06 us
-     - 1.19 us
+     - 1.18 us
      - 0.96 us
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
      - 67.2 uA
-     - 45.2 uA
+     - 45.1 uA
      - 92.4 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
      - 0.0017 uA
-     - 0.0012 uA
+     - 0.0013 uA
      - 0.058 uA
      - ``power``
 
 The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit 4987f80, which took 4509 s on an 8-core machine. The
-wake-up case 1 on mismatch samples is an own row of that run. The model rows (THD at
-200 Hz, agreement at 1 kHz) and the noise estimate are not built yet.
+clean clone of commit b670925. Limits marked tt are judged at tt alone, and
+the other corners' figures of those rows are printed by the same runs. The
+wake-up and ready margin on mismatch samples are own rows of that run, and
+the same samples at ss_cold and ff_hot are in Design Notes section 12. The
+model rows (THD at 200 Hz, agreement at 1 kHz) and the noise estimate are not
+built yet.
 
 A section alone, with section 2 as its load, was also run by hand at ss_cold
 with a 1 V differential step (``benches/section_step.sp``). The resampler's

@@ -32,7 +32,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 4987f80, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit b670925, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -40,23 +40,29 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.83 dB | -5.96 dB | -5.78 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.48 dB | 48.49 dB | 48.49 dB | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.009 to +0.071 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 5 / 7 cycles | 5 / 6 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 4 mismatch samples (own row) | at most 20 cycles | 10, 45, 27, 5 cycles (not met) | not run | not run | `wake` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.88 dB | -5.84 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.55 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.007 to +0.023 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 5 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 3 cycles | 1 / 4 cycles | 4 / 4 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 7 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
-| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
-| Supply current, enabled | at most 80 uA, tt | 67.2 uA | 45.2 uA | 92.4 uA | `power` |
-| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0012 uA | 0.058 uA | `power` |
+| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.18 us | 0.96 us | `startup` |
+| Supply current, enabled | at most 80 uA, tt | 67.2 uA | not judged | not judged | `power` |
+| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 5 / 7 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
 
+The output offset over the eight mismatch samples is -25.1 to +26.1 mV at tt
+(same run). The crossings of the supply, temperature and passive ranges, and
+the mismatch samples at ss_cold and ff_hot, were run outside CI and are in
+the design notes (sections 11 and 12).
 
 ## 3. Set-Up
 
@@ -104,18 +110,31 @@ The repository is laid out as follows.
 
 ## 5. Simulation Cost
 
-A whole-channel transient at tt (1 ms with a 1 kHz tone, ngspice 45, one
-thread, `trtol=1`, nothing else running) took 636 s of analysis time, so about
-10.6 CPU-minutes per simulated millisecond, with 32,667 time points over 60
-clock periods (545 points a period). The same run with ngspice's default
-`trtol` took 214 s but is not used, because the sequencer's flops then lose
-state (Design Notes, section 2). With eight runs sharing the machine a
-run takes about 40 % longer. The long benches set `minutes` from these
-figures, and their simulated times are 2.8 ms (`response`), 2.0 ms for each of
-eight samples (`dcgain`), 2.3 ms in each wake run (cases 1 and 2 together,
-case 3, and case 1 alone on four mismatch samples) and 1.5 ms (`power`).
+Every channel bench runs with ngspice's default truncation-error tolerance,
+a 500 ns maximum step and a breakpoint guide at each clock edge (Design
+Notes, sections 2 and 8). The table gives each bench of the clean-clone run
+of commit b670925 (`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core
+machine): its simulated time, its runs and the wall minutes of those runs,
+taken from each run folder's first and last file. Each run is one ngspice
+process on one thread. For its first 35 minutes that CI run shared the
+machine with six runs of `make mismatch-corners`, so the runs started then
+(`response` and `dcgain` samples 1 to 5) took about twice their own time.
+The same `dcgain` sample took 17.5 minutes once the machine was free, which
+is the better figure of its CPU time.
 
-The whole of `.ci/run` in a clean clone of commit 4987f80, with an empty HOME
-on this 8-core machine, took 4509 s (75 minutes), over the specification's
-30-minute aim. Each wake run on a mismatch sample took about 35 CPU-minutes
-when run by `signoff sim` with eight runs sharing the machine.
+| Bench | Simulated time a run | Runs | Wall minutes, all runs | Minutes a run, machine free |
+|---|---|---|---|---|
+| `response` | 2.8 ms | 3 | 115.1 | about 20 (estimate from `dcgain`) |
+| `dcgain` | 2.45 ms | 8 | 229.1 | 17.5 |
+| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 60.5 | 9.2 to 11.1 |
+| `power` | 1.0 ms | 3 | 13.4 | 4.2 to 5.0 |
+| `loop` | AC | 3 | 0.4 | 0.1 |
+| `startup` | 0.1 ms | 3 | 0.2 | 0.1 |
+| planted fault (`startup`) | 0.1 ms | one a corner | 5 s in all | |
+
+With the machine free the benches need about 280 CPU-minutes, against a
+target of 200, and `.ci/run` took 3416 s (57 minutes) in that shared run,
+against the specification's 30-minute aim. The first cut took 4509 s with
+`trtol=1`. A free run would take about 45 minutes, an estimate that was not
+measured. On a machine with two cores the benches alone would take about
+two and a half hours, over CI's 120-minute limit.
