@@ -2,7 +2,7 @@
 Design Notes
 ============
 
-Each design failure met during the first cut is listed below with its cause
+Each design failure met so far is listed below with its cause
 and its fix.
 
 1. Channel Output Read After ph1 Fell
