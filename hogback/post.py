@@ -165,9 +165,9 @@ def settled_from(instants, outp, outn, start, stop, final_differential=None):
     return times[first]
 
 
-def wake_cycles(instants, outp, outn, start, stop, final_differential=None):
+def wake_cycles(instants, outp, outn, start, stop):
     """Clock cycles from start until the output stays settled up to stop."""
-    settled = settled_from(instants, outp, outn, start, stop, final_differential)
+    settled = settled_from(instants, outp, outn, start, stop)
     if settled is None:
         raise measure.MeasureError("the record ends outside the wake tolerance")
     return cycles_after(start, settled)
