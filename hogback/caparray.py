@@ -93,7 +93,9 @@ def built(caps):
 def main(folder="spice"):
     for number, smallest in ((1, 1), (2, 2)):
         path = Path(folder) / f"caparray{number}.spice"
-        path.write_text(netlist(number, design.capacitors(smallest)))
+        caps = design.capacitors(smallest)
+        caps.update(design.boost_capacitors(caps))
+        path.write_text(netlist(number, caps))
         print(f"wrote {path}")
 
 
