@@ -26,12 +26,11 @@ shorted, so its input offset leaves no charge on the integrating capacitors.
 
 The amplifiers' offsets (5.6 mV standard deviation at tt, 5.4 mV at ss_cold
 and 5.5 mV at ff_hot, hand bench ``ota_offset``) move the final output by
-tens of millivolts, and the filter reaches that value through its own poles.
-With mismatch the output therefore settles later than the specification's
-20 cycles in some samples, and ``ready`` can rise before it has settled. Both
-are open items (Design Notes, section 7). At ss_cold, three of eight
-mismatch samples dropped ``bias_ok`` during operation at 1.62 V and ran the
-wake sequence again, which is also open (Design Notes, section 12).
+tens of millivolts, which the filter would reach only through its own poles.
+For the first 14 clock periods after the release, the four switched branches
+of each section (S01, S21, I12 and S22) therefore carry six times their
+capacitance, so the sections settle to their offset-settled state about six
+times faster. ``ready`` rises when that boost ends.
 
 2. Pins
 =======
@@ -46,7 +45,7 @@ inp, inn   input      differential input, common mode VDD/2
 outp, outn output     differential output, common mode VDD/2, valid in ph1
 clk        input      60 kHz clock, ph1 while high
 en         input      enable, asynchronous
-ready      output     high from the ninth clock cycle after enable
+ready      output     high from the 19th clock cycle after enable
 =========  =========  ==========================================================
 
 3. Operating Conditions
@@ -79,8 +78,9 @@ after the falling edge of ``clk``) and may change at any time.
 The sequence after ``en`` rises is given below in cycles of ``clk``. The
 sequencer's reset is ``en`` AND ``bias_ok``, where ``bias_ok`` is high only
 while the beta multiplier runs and the supply is above the supply-good
-threshold (1.48 V at tt, 1.57 V at ss_cold, 1.41 V at ff_hot, bench
-``startup``).
+threshold. That threshold is 1.39 V at tt, 1.51 V at ss_cold and 1.29 V at
+ff_hot on a 20 us supply ramp (bench ``startup``), and falls by about 60 mV
+once ``bias_ok`` is high.
 
 =====  ====================================================================
 Cycle  Action
@@ -89,8 +89,8 @@ Cycle  Action
 1, 2   reset release synchronised, clock gate closed
 3      gated clock runs, integrators in reset, CMFB capacitors preset
 4      preset released, CMFB loop closed on the reset integrators
-5      integrators released on a rising edge of ``clk``
-9      ``ready`` asserted
+5      integrators released on a rising edge of ``clk``, boost starts
+19     boost ends, ``ready`` asserted
 =====  ====================================================================
 
 5. Characteristics

@@ -7,7 +7,9 @@ octave, clocked at 60 kHz and fully differential. Two modified Fleischer-Laker
 type-F biquads in cascade each carry a resampler, so input and output are both
 valid in ph1 (``clk`` high). During power-down the integrating capacitors are
 held in reset and the common-mode feedback capacitors keep their operating
-charge, so the channel wakes in a few clock cycles. Every block is
+charge, so the channel wakes in a few clock cycles. For 14 clock periods
+after the reset, the switched branches carry six times their capacitance, so
+the amplifiers' offsets settle before `ready` rises. Every block is
 hand-written SPICE at transistor level, and the wake-up sequencer is
 SystemVerilog synthesised to the kit's standard cells.
 
@@ -22,6 +24,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
             |     v                                                                  |
             | section2: AMP int1, AMP int2, CAPARRAY2, AMP resampler, TGATE, VGSW    |-> outp, outn
  clk ------>| SEQUENCER --gclk--> PHASEGEN --> ph1, ph1e, ph2, ph2e and complements  |
+            |     |  boost ----------> PHASEGATE --> boost phases of both sections    |
  en ------->|   ^ bias_ok    int_rst, cmfb_preset, cmfb_hold, bias_en                |-> ready
             |   +--- BIAS (beta multiplier, start-up, bias_ok)    VREF (vcmi, vcmo)  |
             +-----------------------------------------------------------------------+
@@ -80,7 +83,7 @@ the design notes:
 | Command | What it runs |
 |---|---|
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
-| `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
+| `make mismatch-corners` | `dcgain` (DC gain and wake-up on `SAMPLES` mismatch samples, eight by default) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
 
 `JOBS` sets how many simulations run at once (4 by default), each on one
