@@ -30,7 +30,9 @@ tens of millivolts, which the filter would reach only through its own poles.
 For the first 14 clock periods after the release, the four switched branches
 of each section (S01, S21, I12 and S22) therefore carry six times their
 capacitance, so the sections settle to their offset-settled state about six
-times faster. ``ready`` rises when that boost ends.
+times faster. ``ready`` rises when that boost ends. In one of eight mismatch
+samples at tt and in wake case 2 at ss_cold of the latest CI run, the boost
+ended early and ``ready`` rose at cycle 8 (Design Notes section 13).
 
 2. Pins
 =======
@@ -112,15 +114,15 @@ Each row names its bench. The limits are the specification's.
      - Bench
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
-     - -5.86 dB
-     - -5.88 dB
-     - -5.84 dB
+     - -6.04 dB
+     - -6.05 dB
+     - -6.00 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.55 dB
-     - 48.38 dB
-     - 48.40 dB
+     - 50.31 dB
+     - 50.33 dB
+     - 50.34 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
@@ -136,9 +138,9 @@ Each row names its bench. The limits are the specification's.
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
-     - 5 / 6 cycles
-     - 8 / 6 cycles
-     - 5 / 6 cycles
+     - 9 / 10 cycles
+     - 9 / 5 cycles
+     - 7 / 8 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
@@ -154,9 +156,9 @@ Each row names its bench. The limits are the specification's.
      - ``dcgain``
    * - Ready margin, cases 1 and 2
      - at least 0 cycles
-     - 4 / 3 cycles
-     - 1 / 4 cycles
-     - 4 / 4 cycles
+     - 10 / 10 cycles
+     - 10 / 4 cycles
+     - 12 / 12 cycles
      - ``wake``
    * - Ready margin, eight mismatch samples
      - at least 0 cycles
@@ -190,19 +192,19 @@ Each row names its bench. The limits are the specification's.
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
-     - 67.2 uA
-     - 45.1 uA
-     - 92.4 uA
+     - 67.3 uA
+     - 45.4 uA
+     - 92.5 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
+     - 0.0023 uA
      - 0.0017 uA
-     - 0.0013 uA
-     - 0.058 uA
+     - 0.063 uA
      - ``power``
 
 The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit b670925. Limits marked tt are judged at tt alone, and
+clean clone of commit 36faa2b. Limits marked tt are judged at tt alone, and
 the other corners' figures of those rows are printed by the same runs. The
 wake-up and ready margin on mismatch samples are own rows of that run, and
 the same samples at ss_cold and ff_hot are in Design Notes section 12. The

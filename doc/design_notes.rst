@@ -736,7 +736,23 @@ themselves are the numerical fault of note 2, which the wire loads of the
 sequencer's netlist remove.
 The final design (Johnson counter, wire loads and the supply-good fix kept
 in section 14) was run on the same samples by the clean-clone CI run given
-in the README.
+in the README. In its sample 3 ``ready`` rose at 8.35 cycles, when the
+sequence reached its last state, so ``boost_q`` had fallen before the count
+ended, one cycle before the output settled (margin -1), and the same
+happened in wake case 2 at ss_cold (``ready`` at 7.95 cycles). Sample 7
+restarted its sequence during the run, so its DC gain was not measured and
+that CI run failed. ``boost`` and the counter were not saved in that run, so
+the cause was not found. The kit cells' flops are still not reliable in
+ngspice with the default truncation-error tolerance, and ``trtol=1``, the
+first cut's setting, is the first thing to try again.
+
+The boost also moved the response with the boost capacitors parked. In the
+same CI run the gain at 1 kHz is -6.04, -6.05 and -6.00 dB at tt, ss_cold
+and ff_hot (-5.86, -5.88 and -5.84 dB before) and the rejection at 4 kHz
+50.3 dB at all three (48.55 dB before, 48.68 dB in the charge model). Both
+rows hold, but the rejection is now 1.6 dB above the ideal filter's, which
+the parked capacitors alone should not cause, and the cause was not
+analysed.
 
 Without mismatch the boost made the wake-up slower. Wake case 1 takes 8
 cycles at tt, 9 at ss_cold and 7 at ff_hot, against 5, 8 and 5 before, and
