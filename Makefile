@@ -56,7 +56,6 @@ check: test signoff
 # Long runs outside CI, results recorded in the design notes
 # ============================================================================
 JOBS              ?= 4
-SAMPLES           ?= 8
 CROSSING_BENCHES  := loop startup wake response
 
 crossings: build
@@ -69,7 +68,7 @@ slow-clock: build
 	signoff sim build/outside.toml sequence_edge --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/slow_clock
 
 mismatch-corners: build
-	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) --out build/mismatch_corners
+	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners
 	cat build/mismatch_corners/spec/table.md
 
 plots: setup

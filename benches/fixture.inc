@@ -6,10 +6,7 @@
 * output is read at the falling edge of clk.
 
 * clock: runs while clk_run is high, else held at clk_hold
-* The 1 ns delay keeps the clock's breakpoints off the guide's period start,
-* where ngspice merges two breakpoints and drops the rest of the clock's
-* edge, which the sequencer's counter then took as a missed edge.
-Vosc  osc 0 pulse(0 {vdrv_level} 1n {clk_edge} {clk_edge} {0.5/fclk-clk_edge} {1/fclk})
+Vosc  osc 0 pulse(0 {vdrv_level} 0 {clk_edge} {clk_edge} {0.5/fclk-clk_edge} {1/fclk})
 Xclk  clk_hold osc clk_run 0 0 vdrv vdrv clk sky130_fd_sc_hd__mux2_1
 Cclkw clk 0 0.2p
 Xen   en_src 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2

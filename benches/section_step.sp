@@ -42,15 +42,9 @@ Rsn   dn   inn 1k
 Xbias  vdd 0 en ok ib1 ib2 ib3 ib4 ib5 ib6 bias
 Xvref  vdd 0 en vcmi vcmo vref
 Xphase vdd 0 gclk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phasegen
-
-* boost capacitors parked, as after the wake-up
-Vpark  park  0 {vdd}
-Vbst   bst   0 0
 Xs1 vdd 0 inp inn mp mn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+   bst park bst park park bst park bst park bst
 +   rst rstb pre preb hld hldb en enb vcmi vcmo ib1 ib2 ib3 section1
 Xs2 vdd 0 mp mn op on ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+   bst park bst park park bst park bst park bst
 +   rst rstb pre preb hld hldb en enb vcmi vcmo ib4 ib5 ib6 section2
 Clp op 0 2p
 Cln on 0 2p

@@ -24,8 +24,8 @@ Rsn   cm inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(en) v(ready) v(xdut.int_rst) v(xdut.preset) v(xdut.hold) v(xdut.boost)
-tran 20n 0.4m 0 100n
+save v(clk) v(en) v(ready) v(xdut.int_rst) v(xdut.preset) v(xdut.hold)
+tran 20n 0.25m 0 100n
 
 * Cycles from the enable
 meas tran t_en          when v(en)=0.9            rise=1
@@ -33,19 +33,16 @@ meas tran t_preset_on   when v(xdut.preset)=0.9   rise=1
 meas tran t_preset_off  when v(xdut.preset)=0.9   fall=1
 meas tran t_hold_off    when v(xdut.hold)=0.9     fall=1
 meas tran t_release     when v(xdut.int_rst)=0.9  fall=1
-meas tran t_boost_off   when v(xdut.boost)=0.9    fall=1
 meas tran t_ready       when v(ready)=0.9         rise=1
 let preset_on_cycles  = (t_preset_on  - t_en) * 60e3
 let preset_off_cycles = (t_preset_off - t_en) * 60e3
 let hold_off_cycles   = (t_hold_off   - t_en) * 60e3
 let release_cycles    = (t_release    - t_en) * 60e3
-let boost_off_cycles  = (t_boost_off  - t_en) * 60e3
 let ready_cycles      = (t_ready      - t_en) * 60e3
 echo "preset_on_cycles = $&preset_on_cycles"
 echo "preset_off_cycles = $&preset_off_cycles"
 echo "hold_off_cycles = $&hold_off_cycles"
 echo "release_cycles = $&release_cycles"
-echo "boost_off_cycles = $&boost_off_cycles"
 echo "ready_cycles = $&ready_cycles"
 .endc
 .end

@@ -32,7 +32,7 @@ Rbias  bias_s bias_ok 1k
 * Sequencer and loads
 * ============================================================================
 Xseq   vdd vss clk en bias_ok gclk int_rst int_rst_b cmfb_preset cmfb_preset_b
-+      cmfb_hold cmfb_hold_b bias_en boost ready sequencer
++      cmfb_hold cmfb_hold_b bias_en ready sequencer
 
 * switch gates of the channel, about 200 fF a line
 Cgclk      gclk          0  200f
@@ -45,8 +45,6 @@ Choldb     cmfb_hold_b   0  200f
 * bias and reference enables, an inverter and the ready pin
 Cbias_en   bias_en       0  20f
 Cready     ready         0  20f
-* six gate inputs of the boost phases
-Cboost     boost         0  30f
 
 .save v(clk) v(en) v(gclk) v(int_rst) v(int_rst_b) v(cmfb_preset) v(cmfb_preset_b)
 +     v(cmfb_hold) v(cmfb_hold_b) v(bias_en) v(ready)

@@ -26,13 +26,12 @@ shorted, so its input offset leaves no charge on the integrating capacitors.
 
 The amplifiers' offsets (5.6 mV standard deviation at tt, 5.4 mV at ss_cold
 and 5.5 mV at ff_hot, hand bench ``ota_offset``) move the final output by
-tens of millivolts, which the filter would reach only through its own poles.
-For the first 14 clock periods after the release, the four switched branches
-of each section (S01, S21, I12 and S22) therefore carry six times their
-capacitance, so the sections settle to their offset-settled state about six
-times faster. ``ready`` rises when that boost ends. In one of eight mismatch
-samples at tt and in wake case 2 at ss_cold of the latest CI run, the boost
-ended early and ``ready`` rose at cycle 8 (Design Notes section 13).
+tens of millivolts, and the filter reaches that value through its own poles.
+With mismatch the output therefore settles later than the specification's
+20 cycles in some samples, and ``ready`` can rise before it has settled. Both
+are open items (Design Notes, section 7). At ss_cold, three of eight
+mismatch samples dropped ``bias_ok`` during operation at 1.62 V and ran the
+wake sequence again, which is also open (Design Notes, section 12).
 
 2. Pins
 =======
@@ -47,7 +46,7 @@ inp, inn   input      differential input, common mode VDD/2
 outp, outn output     differential output, common mode VDD/2, valid in ph1
 clk        input      60 kHz clock, ph1 while high
 en         input      enable, asynchronous
-ready      output     high from the 19th clock cycle after enable
+ready      output     high from the ninth clock cycle after enable
 =========  =========  ==========================================================
 
 3. Operating Conditions
@@ -80,9 +79,8 @@ after the falling edge of ``clk``) and may change at any time.
 The sequence after ``en`` rises is given below in cycles of ``clk``. The
 sequencer's reset is ``en`` AND ``bias_ok``, where ``bias_ok`` is high only
 while the beta multiplier runs and the supply is above the supply-good
-threshold. That threshold is 1.39 V at tt, 1.51 V at ss_cold and 1.29 V at
-ff_hot on a 20 us supply ramp (bench ``startup``), and falls by about 60 mV
-once ``bias_ok`` is high.
+threshold (1.48 V at tt, 1.57 V at ss_cold, 1.41 V at ff_hot, bench
+``startup``).
 
 =====  ====================================================================
 Cycle  Action
@@ -91,8 +89,8 @@ Cycle  Action
 1, 2   reset release synchronised, clock gate closed
 3      gated clock runs, integrators in reset, CMFB capacitors preset
 4      preset released, CMFB loop closed on the reset integrators
-5      integrators released on a rising edge of ``clk``, boost starts
-19     boost ends, ``ready`` asserted
+5      integrators released on a rising edge of ``clk``
+9      ``ready`` asserted
 =====  ====================================================================
 
 5. Characteristics
@@ -114,15 +112,15 @@ Each row names its bench. The limits are the specification's.
      - Bench
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
-     - -6.04 dB
-     - -6.05 dB
-     - -6.00 dB
+     - -5.86 dB
+     - -5.88 dB
+     - -5.84 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 50.31 dB
-     - 50.33 dB
-     - 50.34 dB
+     - 48.55 dB
+     - 48.38 dB
+     - 48.40 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
@@ -138,9 +136,9 @@ Each row names its bench. The limits are the specification's.
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
-     - 9 / 10 cycles
-     - 9 / 5 cycles
-     - 7 / 8 cycles
+     - 5 / 6 cycles
+     - 8 / 6 cycles
+     - 5 / 6 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
@@ -156,9 +154,9 @@ Each row names its bench. The limits are the specification's.
      - ``dcgain``
    * - Ready margin, cases 1 and 2
      - at least 0 cycles
-     - 10 / 10 cycles
-     - 10 / 4 cycles
-     - 12 / 12 cycles
+     - 4 / 3 cycles
+     - 1 / 4 cycles
+     - 4 / 4 cycles
      - ``wake``
    * - Ready margin, eight mismatch samples
      - at least 0 cycles
@@ -192,19 +190,19 @@ Each row names its bench. The limits are the specification's.
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
-     - 67.3 uA
-     - 45.4 uA
-     - 92.5 uA
+     - 67.2 uA
+     - 45.1 uA
+     - 92.4 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
-     - 0.0023 uA
      - 0.0017 uA
-     - 0.063 uA
+     - 0.0013 uA
+     - 0.058 uA
      - ``power``
 
 The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit 36faa2b. Limits marked tt are judged at tt alone, and
+clean clone of commit b670925. Limits marked tt are judged at tt alone, and
 the other corners' figures of those rows are printed by the same runs. The
 wake-up and ready margin on mismatch samples are own rows of that run, and
 the same samples at ss_cold and ff_hot are in Design Notes section 12. The

@@ -94,44 +94,6 @@ and ff_hot with 2 ns and 8 ns clock edges at the bench's clock driver
 (``make slow-clock``: preset from 2.35 to 3.35 cycles after ``en``, release at
 4.35 and ``ready`` at 8.35 cycles at all three corners with the 8 ns edge).
 
-The boost counter of section 7 later lost counts in wake case 2: its state
-went from 7 to 11 on one edge, and ``ready`` never rose. A hand deck of the
-sequencer alone with the bench's clock and guide (not committed) showed that
-ngspice had placed only two time points within 8 ns of that clock edge, and
-the same at 2 or 3 of about 110 edges per run. The clock source and the
-guide each put their next breakpoint only when a time point lands on their
-last one. Both sources put one at the start of every period, ngspice merges
-breakpoints closer than its minimum, and the source whose breakpoint was
-dropped then loses the rest of that edge. Setting that minimum to 1e-14 s
-made it worse (20 edges lost), and a guide of 32 points a clock edge did not
-help. The clock source now starts its edge 1 ns after the period start, off
-every guide breakpoint, and the same deck then kept at least 87 time points
-at every edge of the run and counted the boost correctly in both cases.
-
-The ``dcgain`` runs on eight mismatch samples that followed still restarted
-the sequence in one or two samples a run (one of eight at tt with the first
-supply-good fix of note 14, two of eight with the first cut's bias), 0.1 to
-0.3 us after a clock edge, and a ``response`` run at tt read a fit residual
-of 0.75 mV rms, ten times its usual size. A 0.36 ms rerun of one of those
-samples that saved the bias block's nodes reset at the same instant with
-``bias_ok`` at 1.80 V throughout, and a rerun that also saved the
-sequencer's nodes did not reset at all. The cause is numerical, in the
-kit's cell netlists, which carry neither junction nor wiring capacitance.
-The sequencer's netlist now carries an estimated wire load on every net (1 fF
-and 1 fF a pin, 14 fF on the reset line), as routed logic would, and the
-first rerun no longer reset.
-
-With the wire loads, ``make slow-clock`` (8 ns clock edge) still found the
-boost count wrong at ff_hot: the binary counter went from 4 to 0 on one
-edge, stopped for three edges and started again, with 94 or more time points
-at every edge, while tt and ss_cold were correct. The count is now a
-seven-stage Johnson counter, held empty through the reset, whose stages take
-the one before them directly, as the reset synchroniser's do, with a gate
-only at the first stage and at ``boost_q``. It fills and empties once in the
-14 periods after the release. With it ``make slow-clock`` gives the release
-at 4.35 cycles, ``ready`` at 18.35 and the end of ``boost`` at 18.85 at tt,
-ss_cold and ff_hot. The cause of the lost counts was not found.
-
 3. Start-Up Measurement Reported Stale Figures
 ==============================================
 
@@ -311,16 +273,6 @@ one acts only on the offsets or only during the first periods.
      - 11 / 14
      - 14 / 14
      - 15.4 / 19.7
-   * - (g) boost of S01, S21, I12 and S22 only, k = 6 for M = 14 periods
-     - 100 / 100
-     - 11 / 14
-     - 13 / 14
-     - 17.2 / 22.0
-   * - (h) C1 and C2 divided by 6 for 10 periods
-     - 90.0 to 93.0 / 78.8
-     - 48 / 52
-     - 53 / 56
-     - 17.2 / 22.0
 
 Chopping (d) was not run again. The earlier chopped variant of the model met
 the limit in 56 % of draws.
@@ -361,37 +313,27 @@ C1.
 7.2 Choice
 ----------
 
-Only the boosts (f) and (g) meet the limit at every corner's sigma and at the
-bound. For the first M = 14 periods after release a boost multiplies
-integrator input branches by k = 6, so the poles run about six times faster.
+Only the boost (f) meets the limit at every corner's sigma and at the bound,
+and it leaves the OTA unchanged. For the first M = 14 periods after release
+every integrator input branch (S01, S21, N02, alpha, beta, I12 and S22)
+carries k = 6 times its capacitance, so the poles run about six times faster.
 The offset-settled state depends only on capacitor ratios, which the boost
-keeps, so the state reached in the boost is nearly the final one. Boosting
-every branch (f) costs about 85 pF, more than twice the arrays' 37 pF, most
-of it in beta. Boosting only the four branches whose top plates are switched
-(g) leaves alpha, beta and N02 alone. Their charge amplifier then settles
-the first integrator about 0.28 e2 away from its final state, which the
-periods after the boost remove. (g) needs 8.69 mV of sigma for 99 % (the
-worst period from 15 on), 1.6 times the measured sigma and 1.2 times the
-bound, and costs 23.9 pF.
+keeps, so the state reached in the boost is the final one. Each of those
+branches would get a second array of 5 times its units with its own
+switches, parked with both plates on their references while ``boost`` is
+low, and the sequencer would assert ``boost`` from the release for 14
+periods, with ``ready`` at cycle 20.
 
-Dividing the integrating capacitors (h) costs no capacitance, but the part
-of C1 or C2 that is set aside must hold a charge while it is out of the
-loop. Its plate can be held on VCMI but not on the amplifier's own virtual
-ground, which sits at the offset, so it comes back with an error of (1 -
-1/k) of the offset on each integrator. That error settles through the slow
-poles again, and (h) needs 3.1 mV of sigma.
-
-(g) was built. Each boosted branch has a boost capacitor of five times its
-units with its own four switches, driven by phases that ``boost`` gates. With
-``boost`` low, both plates sit on their references. The sequencer holds
-``boost`` high through the reset and for 14 periods after the release, and
-``ready`` rises with the end of the count, 18.35 cycles after the enable.
-The boost ends by opening switches only, which moves no charge but the
-switches' own channel charge. The transistor figures are given in section 13.
+The boost was not built. It adds about 142 units a side to section 1 and 284
+to section 2, about 85 pF in all, more than twice the arrays' 37 pF, and
+about 1,000 more devices, which would raise the cost of every channel run. The second amplifier's ph1 load grows by the same factor, so its
+settling during the boost must be checked at ss_cold first. That is a change
+of the plan, for its own design review, so ``wake_mismatch`` and
+``ready_margin_mismatch`` stay in ``signoff/pending`` with the figures of the
+transistor run (section 8).
 
 The attempts so far are the reset that shorts the first-stage outputs (note
-4, transistors), chopping (note 5, model), the candidates above (model) and
-the boost (g), in transistors.
+4, transistors), chopping (note 5, model) and the candidates above (model).
 
 8. Simulation Cost and Accuracy
 ===============================
@@ -702,138 +644,3 @@ mismatch (bench ``startup``), 50 mV below the supply, and mismatch can take
 it to the supply. The post refuses such a run, because it finds two
 integrator releases. The cause was not analysed further, and it is listed in
 ``signoff/pending``.
-
-13. Wake-Up Boost in Transistors
-================================
-
-The boost of section 7 was built as planned (24 pF of boost capacitors, 16
-boost switches a section, six gated phases from kit nand and inverter cells
-in block ``phasegate``, and a boost count in the sequencer). Its first runs
-are given below, each a ``signoff sim`` run of the schematic at tt with the
-eight fixed-seed mismatch samples of bench ``dcgain``. Adding devices
-changes the mismatch draw of every sample, so the samples are not the same
-circuits as those of the first cut.
-
-.. list-table:: Wake-up and ready margin on the mismatch samples at tt
-   :header-rows: 1
-
-   * - Run
-     - Wake-up (cycles)
-     - Ready margin (cycles)
-   * - first cut, no boost (clean-clone CI of b670925)
-     - 10, >24, >24, 5, >24, >24, >24, 11
-     - -1, -14.5, -14.5, 4, -14.5, -14.5, -14.5, -2
-   * - boost, first supply-good fix of section 14
-     - 14, 5, 11, 8, 11, 11, 7, reset itself
-     - 5, 14, 8, 11, 8, 8, 12, reset itself
-   * - boost, first cut's bias
-     - 11, reset itself, 11, 12, 13, 10, reset itself, 12
-     - 8, reset itself, 8, 7, 6, 9, reset itself, 7
-
-Every measured sample wakes within the 20-cycle limit, and ``ready`` rises
-after the output has settled in each of them. The samples that reset
-themselves are the numerical fault of note 2, which the wire loads of the
-sequencer's netlist remove.
-The final design (Johnson counter, wire loads and the supply-good fix kept
-in section 14) was run on the same samples by the clean-clone CI run given
-in the README. In its sample 3 ``ready`` rose at 8.35 cycles, when the
-sequence reached its last state, so ``boost_q`` had fallen before the count
-ended, one cycle before the output settled (margin -1), and the same
-happened in wake case 2 at ss_cold (``ready`` at 7.95 cycles). Sample 7
-restarted its sequence during the run, so its DC gain was not measured and
-that CI run failed. ``boost`` and the counter were not saved in that run, so
-the cause was not found. The kit cells' flops are still not reliable in
-ngspice with the default truncation-error tolerance, and ``trtol=1``, the
-first cut's setting, is the first thing to try again.
-
-The boost also moved the response with the boost capacitors parked. In the
-same CI run the gain at 1 kHz is -6.04, -6.05 and -6.00 dB at tt, ss_cold
-and ff_hot (-5.86, -5.88 and -5.84 dB before) and the rejection at 4 kHz
-50.3 dB at all three (48.55 dB before, 48.68 dB in the charge model). Both
-rows hold, but the rejection is now 1.6 dB above the ideal filter's, which
-the parked capacitors alone should not cause, and the cause was not
-analysed.
-
-Without mismatch the boost made the wake-up slower. Wake case 1 takes 8
-cycles at tt, 9 at ss_cold and 7 at ff_hot, against 5, 8 and 5 before, and
-case 2 takes 9, 11 and 8 (bench ``wake``, ``signoff sim``). The output
-common mode now steps by about 26 mV at tt and 43 mV at ss_cold at the
-release and recovers by a factor of about 0.68 a cycle, the refresh ratio of
-the switched-capacitor common-mode feedback, so it takes four to six cycles
-to come within 10 mV. The boost capacitors of S21 and S22 load the second
-amplifier's outputs with six times the common-mode charge during the first
-periods, which fits the step. The cause was not analysed further. The
-specification's 20-cycle row holds at every corner, but the stretch row of
-10 cycles is missed by case 2 at ss_cold, and ``ready`` now rises at cycle
-19 in every wake.
-
-14. Supply-Good Threshold at ss_cold
-====================================
-
-The drop of ``bias_ok`` in note 12 fits the supply-good threshold. Bench
-``startup`` at ss_cold with eight fixed-seed mismatch samples (``signoff sim
-... startup --corner ss_cold --samples 8``) gave 1.540 to 1.595 V, a sigma of
-19 mV, so six sigma reach 1.68 V, above the lowest supply of 1.62 V. The
-comparator also had no hysteresis beyond about 10 mV, so a supply near the
-threshold could toggle it. The supply-good branch is two diode-connected
-nfets and a string of poly resistors, and the threshold is two gate-source
-voltages plus the string's drop at the trip current. Hand decks of the bias
-block with a 200 us supply ramp up and down (not committed) gave the
-thresholds below.
-
-.. list-table:: Supply-good threshold, rising and falling, 200 us ramp
-   :header-rows: 1
-
-   * - Resistor string
-     - tt
-     - ss_cold
-     - ff_hot
-   * - 12 segments (first cut)
-     - 1.448 / 1.439 V
-     - 1.549 / 1.542 V
-     - 1.361 / 1.350 V
-   * - 9 segments
-     - 1.399 / 1.390 V
-     - 1.510 / 1.503 V
-     - 1.303 / 1.292 V
-   * - 6 segments
-     - 1.350 / 1.342 V
-     - 1.471 / 1.464 V
-     - 1.245 / 1.235 V
-   * - 6 segments, two shorted while ``bias_ok`` is high (first fix)
-     - 1.350 / 1.312 V
-     - 1.471 / 1.440 V
-     - 1.245 / 1.200 V
-   * - 12 segments, pull-down 1.5, and 2.0 while ``bias_ok`` is high (kept)
-     - 1.346 / 1.271 V
-     - 1.472 / 1.412 V
-     - 1.233 / below 1.2 V
-
-A first fix cut the string to six segments and let ``bias_ok`` short two of
-them. Bench ``startup`` then read 1.475 to 1.521 V over the eight mismatch
-samples at ss_cold, but one of eight ``dcgain`` samples at tt reset itself
-at 0.617 ms, 0.27 us after a clock edge, so through ``bias_ok``. The
-``running`` comparator shares the reference current, which that fix doubled
-at a steady supply and raised by half again once ``bias_ok`` was high. Its
-pull-down then came within reach of its pull-up (its output 84 mV below the
-supply at tt against 32 mV before), and the loop through the short can turn
-``bias_ok`` off again. That fix was withdrawn.
-
-The fix kept leaves the reference current alone and acts on the supply-good
-comparator only. Its pull-down mirror is 1.5 times the reference current, so
-it trips at two thirds of the former current, and while ``bias_ok`` is high
-a switched half adds another 0.5. The hand decks give 1.346 / 1.271 V at tt
-and 1.472 / 1.412 V at ss_cold (rising / falling), and 1.233 V rising at
-ff_hot, whose falling threshold lies below the ramp's 1.2 V. Bench
-``startup`` reads 1.39, 1.51 and 1.29 V on its 20 us ramp at tt, ss_cold
-and ff_hot, and 1.474 to 1.528 V over the eight mismatch samples at ss_cold
-(sigma 16 mV). The rising threshold is therefore six sigma below 1.62 V and
-the falling one 60 mV lower. The ``running`` comparator's output is where it
-was before. The rerun of the mismatch samples at ss_cold and ff_hot is given
-in section 13.
-
-A second cause fits the same runs. The resets came at 1.50, 1.63 and
-1.67 ms, that is 90, 98 and 100 clock periods, and note 2 now describes
-clock edges that ngspice crossed in one step at such periods. ``bias_ok``
-was not saved in those runs, so which cause acted was not found. Both are
-fixed.

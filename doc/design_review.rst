@@ -222,58 +222,3 @@ switches on its inputs and outputs. Its figures are given below.
 
 The offset fix of L1 has not been built, so the review of a changed plan
 that a new circuit would need has not been held yet.
-
-4. Review of the Wake-Up Boost
-==============================
-
-The wake-up boost (Design Notes section 7) changes the sections, the
-sequencer and the clocking, so the specification and the changed part of
-the plan were given to a reviewer who had no part in the design, before
-any transistor run. Its findings are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 36 8 28 22
-
-   * - Item
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - B1
-     - When ``boost`` falls on a rising clock edge, at the end of the last
-       boosted ph2, the parking phases come from one gate and the boost
-       phases from two. For one inverter delay (0.1 to 0.2 ns at ss_cold)
-       the S21 and S22 boost capacitors then connect both to the second
-       integrator's output and to VCMO, and every boost top plate both to
-       its summing node and to VCMI. The charge moved is below 0.1 mV on
-       the first integrator, but the order of the switches is wrong.
-     - Low
-     - The ``boost`` pin is taken from a flop on the falling clock edge,
-       half a period after the count ends, in ph1. Then every boost top
-       plate already sits on VCMI and the S21 and S22 boost bottom plates
-       on VCMO, so only the S01 and I12 boost bottom plates move, and
-       without a path to a summing node.
-     - Icarus testbench of the sequencer (``boost`` checked in every
-       half cycle); bench ``wake``
-   * - B2
-     - The change adds about 410 devices to about 1200 in the channel
-       (boost switches, gated phases, a larger sequencer), so every
-       channel run costs about a third more CPU time.
-     - Low
-     - None in the circuit. The cost of each bench is measured in the
-       clean-clone run and given in the README.
-     - README section 5
-
-The reviewer also worked the following cases through without a fault. The
-charge model reproduces the chosen figures (all of 400 draws within 5 mV by
-period 13 at each corner's sigma, 8.69 mV of sigma for 99 %, and a shorter
-boost of 13 or 12 periods still needs 7.7 or 6.4 mV). The counter starts one
-edge after the release, ``ready`` has a single changing input, and a drop of
-``en`` or ``bias_ok`` during the boost restarts the count. The boost switches
-are the existing switches at the same nodes, with an RC of at most 75 ns. The
-per-cycle charge injection of the boost switches adds about 0.2 mV on the
-first integrator over the whole boost. A ``loop`` copy with the boosted loads
-gave at least 70 degrees of phase margin at ss_cold and ff_hot. In
-power-down every boost capacitor sits at 0 V, and the added kit cells leak
-less than 0.16 uA at 100 C.

@@ -13,7 +13,7 @@ SEQ_VERILOG := build/sequencer.v
 SEQ_SPICE   := build/sequencer.spice
 SEQ_SETUP   := $(if $(VENV),$(VENV)/.done)
 SEQ_PORTS   := clk en bias_ok gclk int_rst int_rst_b cmfb_preset cmfb_preset_b \
-               cmfb_hold cmfb_hold_b bias_en boost ready
+               cmfb_hold cmfb_hold_b bias_en ready
 
 .PHONY: seq
 seq: $(SEQ_SPICE)

@@ -93,9 +93,7 @@ def built(caps):
 def main(folder="spice"):
     for number, smallest in ((1, 1), (2, 2)):
         path = Path(folder) / f"caparray{number}.spice"
-        caps = design.capacitors(smallest)
-        caps.update(design.boost_capacitors(caps))
-        path.write_text(netlist(number, caps))
+        path.write_text(netlist(number, design.capacitors(smallest)))
         print(f"wrote {path}")
 
 

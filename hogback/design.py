@@ -18,12 +18,6 @@ BRANCHES = ("c1", "s01", "s21", "c2", "n02", "alpha", "beta", "i12", "s22", "cr"
 # resampler capacitor in units of the section's smallest branch
 RESAMPLER_UNITS = 4
 
-# wake-up boost: these branches carry BOOST times their capacitance for
-# BOOST_PERIODS clock periods after the integrator reset is released
-BOOST = 6
-BOOST_PERIODS = 14
-BOOSTED = ("s01", "s21", "i12", "s22")
-
 
 @dataclass(frozen=True)
 class Coefficients:
@@ -81,11 +75,6 @@ def capacitors(smallest_units=1, fs=FS, f0=F0):
         units.update({name: smallest_units * value / least for name, value in group.items()})
     units["cr"] = float(RESAMPLER_UNITS)
     return {name: units[name] for name in BRANCHES}
-
-
-def boost_capacitors(caps, boost=BOOST):
-    """Boost capacitor of each boosted branch in units, named with an x."""
-    return {f"{name}x": (boost - 1) * caps[name] for name in BOOSTED}
 
 
 def cascade_response_db(freqs, fs=FS, f0=F0):

@@ -52,12 +52,8 @@ def cds_autozero():
     return {"compensated": (True, True)}
 
 
-def boost(k, periods, branches=None):
-    return {"boost": (k, periods), "boosted": branches}
-
-
-def divided(k, periods):
-    return {"boost": (k, periods), "boosted": None, "divided": True}
+def boost(k, periods):
+    return {"boost": (k, periods)}
 
 
 def settled(partial=False):
@@ -92,8 +88,6 @@ def section_options(candidate, periods, caps, offsets, vin):
         scale = np.ones(periods)
         scale[:count] = k
         options["scale"] = scale
-        options["boosted"] = candidate["boosted"]
-        options["divided"] = candidate.get("divided", False)
     start = candidate.get("start")
     if start == "settled":
         options["start"] = section.settled_state(caps, offsets, vin)
@@ -154,16 +148,15 @@ def evaluate(candidate, sigma, seed=SEED):
 def needed_sigma(candidate=None, fraction=0.99, seed=SEED):
     """Offset sigma at which the given fraction of draws meets the limit."""
     out = run(candidate or plain(), draw(1.0, seed=seed))
-    error = np.sort(np.abs(out[AFTER:] - out[-1]).max(axis=0))
+    error = np.sort(np.abs(out[AFTER] - out[-1]))
     return LIMIT / error[math.ceil(fraction * len(error)) - 1]
 
 
-def smallest_boost(base=None, sigma=max(SIGMA.values()), ks=(2, 3, 4, 5, 6, 8), periods=range(1, AFTER + 1),
-                   branches=None):
+def smallest_boost(base=None, sigma=max(SIGMA.values()), ks=(2, 3, 4, 5, 6, 8), periods=range(1, AFTER + 1)):
     """Least boost (k, M), k first, after which 99 % of draws stay within the limit."""
     for k in ks:
         for count in periods:
-            candidate = combine(base or plain(), boost(k, count, branches))
+            candidate = combine(base or plain(), boost(k, count))
             figures = settling(run(candidate, draw(sigma)))
             if figures["within"] >= 0.99 and figures["period_99"] <= AFTER:
                 return k, count
@@ -181,9 +174,6 @@ CANDIDATES = {
     "e  settled reset, exact":   settled(),
     "e  settled reset, C2 only": settled(partial=True),
     "e  C2 only + b":            combine(settled(partial=True), autozero()),
-    "g  boost of switched branches":
-        boost(design.BOOST, design.BOOST_PERIODS, design.BOOSTED),
-    "h  C1, C2 divided by 6 for 10":    divided(6, 10),
 }
 
 
@@ -201,9 +191,7 @@ def report():
             figures = settling(run(candidate, draw(sigma)))
             print(f"{name:34s} {corner:8s} {sigma * 1e3:8.2f} {figures['within'] * 100:6.1f}% "
                   f"{figures['period_99']:4d} {figures['period_all']:4d} {figures['final_sigma'] * 1e3:8.2f} {gain:7.3f} {reject:6.2f}")
-    for name, candidate in (("none", plain()), ("b", autozero()),
-                            ("g", boost(design.BOOST, design.BOOST_PERIODS, design.BOOSTED)),
-                            ("h", divided(6, 10))):
+    for name, candidate in (("none", plain()), ("b", autozero())):
         print(f"sigma for 99 % within {LIMIT * 1e3:.0f} mV at {AFTER} periods, {name}: "
               f"{needed_sigma(candidate) * 1e3:.2f} mV")
 

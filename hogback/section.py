@@ -16,12 +16,9 @@ for an input offset, which holds its virtual ground at that voltage.
 
 import numpy as np
 
-BOOSTABLE = ("s01", "s21", "n02", "alpha", "beta", "i12", "s22")
-
 
 def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=(0.0, 0.0, 0.0),
-             scale=None, compensated=(False, False), residual=0.0, start=None, boosted=None,
-             divided=False):
+             scale=None, compensated=(False, False), residual=0.0, start=None):
     """Section output at the end of each ph1 for the input at the end of each ph1.
 
     With switched_feedin False the N02 C2 input plate stays on the input in
@@ -31,12 +28,8 @@ def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=(0.0, 0.
     The section starts from the reset state, with no charge on the
     integrating capacitors, unless start gives (v1, v2, held, plate).
 
-    scale multiplies the integrator input branches named in boosted (all of
-    S01, S21, N02, alpha, beta, I12 and S22 when None) in each period, one
-    column for each integrator or one for both.
-    With divided True the boost divides C1 and C2 instead, the rest of each
-    held against VCMI, so when it is connected back each integrator output
-    steps by (1 - 1/k) of its own offset.
+    scale multiplies every integrator input branch in each period (a boost),
+    one column for each integrator or one for both.
     compensated marks the first integrator (offset-compensated by correlated
     double sampling) and the resampler (autozeroed), whose offset is then
     multiplied by residual where it would be stored or passed on.
@@ -50,10 +43,6 @@ def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=(0.0, 0.
     if scale.ndim == 1:
         scale = np.column_stack((scale, scale))
     cds1, autozero = compensated
-    boosted = set(BOOSTABLE if boosted is None else boosted)
-    unknown = boosted - set(BOOSTABLE)
-    if unknown:
-        raise ValueError(f"no boostable branch {sorted(unknown)}")
 
     e1, e2, e3 = (np.asarray(value, dtype=float) for value in offsets)
     stored1 = e1 * residual if cds1 else e1
@@ -65,27 +54,20 @@ def simulate(caps, vin_ph1, vin_ph2=None, switched_feedin=True, offsets=(0.0, 0.
     out = []
     for n, ve in enumerate(vin_ph1):
         k1, k2 = scale[n]
-        if divided and n > 0:
-            last1, last2 = scale[n - 1]
-            v1 = v1 + (1 - k1 / last1) * e1
-            v2 = v2 + (1 - k2 / last2) * e2
-        b = {name: (k1 if name in ("s01", "s21") else k2) if name in boosted else 1.0 for name in BOOSTABLE}
-        n02_k, alpha_k, beta_k = n02 * b["n02"], alpha * b["alpha"], beta * b["beta"]
-        i12_k, s22_k, s01_k, s21_k = i12 * b["i12"], s22 * b["s22"], s01 * b["s01"], s21 * b["s21"]
 
         # ph1: resampler holds the last ph2 value
         out.append(held + passed3)
-        charge_amp = -n02_k / (alpha_k + beta_k) * (ve - plate) + beta_k / (alpha_k + beta_k) * e2
+        charge_amp = -n02 / (alpha + beta) * (ve - plate) + beta / (alpha + beta) * e2
         plate = ve
         sampled_v1 = v1
 
         # ph2: both integrators
         kick = 0.0
         if not switched_feedin:
-            kick = -n02_k * (vin_ph2[n] - plate)
+            kick = -n02 * (vin_ph2[n] - plate)
             plate = vin_ph2[n]
-        v2 = (c2 * v2 + alpha_k * charge_amp + i12_k * sampled_v1 + kick + (i12_k + s22_k) * e2) / (c2 + s22_k)
-        v1 = v1 + (-s01_k * ve - s21_k * v2 + (s01_k + s21_k) * stored1) / c1
+        v2 = (c2 * v2 + k2 * (alpha * charge_amp + i12 * sampled_v1 + kick + (i12 + s22) * e2)) / (c2 + k2 * s22)
+        v1 = v1 + k1 * (-s01 * ve - s21 * v2 + (s01 + s21) * stored1) / c1
         held = v2
     return np.array(out)
 

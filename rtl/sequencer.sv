@@ -14,7 +14,6 @@ module sequencer (
     output logic cmfb_hold,
     output logic cmfb_hold_b,
     output logic bias_en,
-    output logic boost,
     output logic ready
 );
 
@@ -32,10 +31,6 @@ module sequencer (
     localparam logic [3:0] RUN_4   = 4'b0010;
     localparam logic [3:0] READY   = 4'b0110;
 
-    // Clock periods of boost after the integrator reset is released
-    localparam int BOOST_PERIODS = 14;
-    localparam int BOOST_STAGES  = BOOST_PERIODS / 2;
-
     logic       clk_core;
     logic       reset_b;
     logic [1:0] sync;
@@ -46,9 +41,6 @@ module sequencer (
     logic       int_rst_raw;
     logic       preset_raw;
     logic       hold_raw;
-    logic [BOOST_STAGES-1:0] boost_ring;
-    logic       boost_q;
-    logic       boost_pin;
 
     // Clock buffer
     // Every flop and the gate take one buffered edge, so a slow clock at
@@ -82,33 +74,11 @@ module sequencer (
         if (!reset_b)     state <= SETTLE;
         else if (running) state <= state_next;
 
-    // Boost
-    // High through the reset and for BOOST_PERIODS edges after the release.
-    // A Johnson counter, held empty through the reset, fills and empties once
-    // in that time. Each stage takes the one before it directly, as the
-    // reset synchroniser does, because a binary counter's carry logic lost
-    // counts in the channel's transistor runs.
-    always_ff @(posedge clk_core or negedge reset_b)
-        if (!reset_b) begin
-            boost_ring <= '0;
-            boost_q    <= 1'b1;
-        end else begin
-            boost_ring <= {boost_ring[BOOST_STAGES-2:0], ~boost_ring[BOOST_STAGES-1] & ~state[3] & boost_q};
-            if (boost_ring[BOOST_STAGES-1] & ~boost_ring[BOOST_STAGES-2]) boost_q <= 1'b0;
-        end
-
-    // The pin follows boost_q on the falling edge, in ph1, while every boost
-    // capacitor's top plate sits on VCMI, so the gates that park the
-    // capacitors can overlap the boost phases without moving charge.
-    always_ff @(negedge clk_core or negedge reset_b)
-        if (!reset_b) boost_pin <= 1'b1;
-        else          boost_pin <= boost_q;
-
     // Output terms
     assign int_rst_raw = state[3];
     assign hold_raw    = state[3] & ~state[2];
     assign preset_raw  = state[3] & state[1] & state[0];
-    assign ready       = ~state[3] & state[2] & state[1] & ~boost_q;
+    assign ready       = ~state[3] & state[2] & state[1];
 
     // Clock gate
     sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk_core), .GATE(running), .GCLK(gclk_raw));
@@ -122,6 +92,5 @@ module sequencer (
     sky130_fd_sc_hd__buf_4 drive_cmfb_hold     (.A(hold_raw),     .X(cmfb_hold));
     sky130_fd_sc_hd__buf_4 drive_cmfb_hold_b   (.A(~hold_raw),    .X(cmfb_hold_b));
     sky130_fd_sc_hd__buf_2 drive_bias_en       (.A(en),           .X(bias_en));
-    sky130_fd_sc_hd__buf_2 drive_boost         (.A(boost_pin),    .X(boost));
 
 endmodule

@@ -8,12 +8,9 @@
 * Sequencing and clocks
 * ============================================================================
 Xseq   vdd vss clk en bias_ok gclk int_rst int_rstb preset presetb hold holdb
-+      bias_en boost ready sequencer
++      bias_en ready sequencer
 Xenb   bias_en vss vss vdd vdd bias_enb sky130_fd_sc_hd__inv_2
 Xphase vdd vss gclk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phasegen
-Xgate  vdd vss boost ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+      ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
-+      phasegate
 
 * ============================================================================
 * Bias and references
@@ -25,11 +22,9 @@ Xvref  vdd vss bias_en vcmi vcmo vref
 * Sections
 * ============================================================================
 Xs1 vdd vss inp inn mid_p mid_n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+   ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
 +   int_rst int_rstb preset presetb hold holdb bias_en bias_enb vcmi vcmo
 +   ibias1 ibias2 ibias3 section1
 Xs2 vdd vss mid_p mid_n outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+   ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
 +   int_rst int_rstb preset presetb hold holdb bias_en bias_enb vcmi vcmo
 +   ibias4 ibias5 ibias6 section2
 

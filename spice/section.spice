@@ -8,13 +8,10 @@
 
 .subckt section vdd vss inp inn outp outn
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
-+ s01xp_t s01xp_b s01xn_t s01xn_b s21xp_t s21xp_b s21xn_t s21xn_b
-+ i12xp_t i12xp_b i12xn_t i12xn_b s22xp_t s22xp_b s22xn_t s22xn_b
 
 * ============================================================================
 * Amplifiers
@@ -100,53 +97,6 @@ XR2ng   vcmi   g2n    int_rst vss        vgsw
 XR2o    o2p    o2n    int_rst int_rstb vdd vss tgate
 
 * ============================================================================
-* Wake-up boost
-* ============================================================================
-* Each boost capacitor repeats its branch's switches on the gated phases.
-* With boost low both plates sit on their references, so the capacitor
-* leaves the branch without moving charge.
-
-* S01x
-XS01xpi inn    s01xp_b ph1bst  ph1bstb  vdd vss tgate
-XS01xni inp    s01xn_b ph1bst  ph1bstb  vdd vss tgate
-XS01xpc vcmo   s01xp_b ph2park ph2parkb vdd vss tgate
-XS01xnc vcmo   s01xn_b ph2park ph2parkb vdd vss tgate
-XS01xps vcmi   s01xp_t ph1epark vss             vgsw
-XS01xns vcmi   s01xn_t ph1epark vss             vgsw
-XS01xpg g1p    s01xp_t ph2ebst  vss             vgsw
-XS01xng g1n    s01xn_t ph2ebst  vss             vgsw
-
-* S21x
-XS21xpo o2p    s21xp_b ph2bst  ph2bstb  vdd vss tgate
-XS21xno o2n    s21xn_b ph2bst  ph2bstb  vdd vss tgate
-XS21xpc vcmo   s21xp_b ph1park ph1parkb vdd vss tgate
-XS21xnc vcmo   s21xn_b ph1park ph1parkb vdd vss tgate
-XS21xps vcmi   s21xp_t ph1epark vss             vgsw
-XS21xns vcmi   s21xn_t ph1epark vss             vgsw
-XS21xpg g1p    s21xp_t ph2ebst  vss             vgsw
-XS21xng g1n    s21xn_t ph2ebst  vss             vgsw
-
-* I12x
-XI12xpi o1p    i12xp_b ph1bst  ph1bstb  vdd vss tgate
-XI12xni o1n    i12xn_b ph1bst  ph1bstb  vdd vss tgate
-XI12xpc vcmo   i12xp_b ph2park ph2parkb vdd vss tgate
-XI12xnc vcmo   i12xn_b ph2park ph2parkb vdd vss tgate
-XI12xps vcmi   i12xp_t ph1epark vss             vgsw
-XI12xns vcmi   i12xn_t ph1epark vss             vgsw
-XI12xpg g2p    i12xp_t ph2ebst  vss             vgsw
-XI12xng g2n    i12xn_t ph2ebst  vss             vgsw
-
-* S22x
-XS22xpo o2p    s22xp_b ph2bst  ph2bstb  vdd vss tgate
-XS22xno o2n    s22xn_b ph2bst  ph2bstb  vdd vss tgate
-XS22xpc vcmo   s22xp_b ph1park ph1parkb vdd vss tgate
-XS22xnc vcmo   s22xn_b ph1park ph1parkb vdd vss tgate
-XS22xps vcmi   s22xp_t ph1epark vss             vgsw
-XS22xns vcmi   s22xn_t ph1epark vss             vgsw
-XS22xpg g2p    s22xp_t ph2ebst  vss             vgsw
-XS22xng g2n    s22xn_t ph2ebst  vss             vgsw
-
-* ============================================================================
 * Resampler
 * ============================================================================
 * Cr samples the second integrator against VCMI in ph2 and is flipped
@@ -167,23 +117,16 @@ XCRo    outp   outn   ph2  ph2b  vdd vss tgate
 * ============================================================================
 .subckt section1 vdd vss inp inn outp outn
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
-Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
-+ int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
+Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
-+ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
-+ s01xp_t s01xp_b s01xn_t s01xn_b s21xp_t s21xp_b s21xn_t s21xn_b
-+ i12xp_t i12xp_b i12xn_t i12xn_b s22xp_t s22xp_b s22xn_t s22xn_b section
++ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
 + g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
-+ g3p crp_b g3n crn_b
-+ s01xp_t s01xp_b s01xn_t s01xn_b s21xp_t s21xp_b s21xn_t s21xn_b
-+ i12xp_t i12xp_b i12xn_t i12xn_b s22xp_t s22xp_b s22xn_t s22xn_b caparray1
++ g3p crp_b g3n crn_b caparray1
 .ends section1
 
 * ============================================================================
@@ -191,21 +134,14 @@ Xcaps
 * ============================================================================
 .subckt section2 vdd vss inp inn outp outn
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
-Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ ph1bst ph1bstb ph2bst ph2bstb ph1park ph1parkb ph2park ph2parkb ph1epark ph2ebst
-+ int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
+Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
-+ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
-+ s01xp_t s01xp_b s01xn_t s01xn_b s21xp_t s21xp_b s21xn_t s21xn_b
-+ i12xp_t i12xp_b i12xn_t i12xn_b s22xp_t s22xp_b s22xn_t s22xn_b section
++ i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
 + g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
-+ g3p crp_b g3n crn_b
-+ s01xp_t s01xp_b s01xn_t s01xn_b s21xp_t s21xp_b s21xn_t s21xn_b
-+ i12xp_t i12xp_b i12xn_t i12xn_b s22xp_t s22xp_b s22xn_t s22xn_b caparray2
++ g3p crp_b g3n crn_b caparray2
 .ends section2

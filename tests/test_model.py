@@ -170,52 +170,8 @@ def test_wake_fractions_at_tt():
     assert boosted["period_all"] == 14
 
 
-def test_switched_branch_boost_at_tt():
-    sigma = offsets_module.SIGMA["tt"]
-    candidate = offsets_module.boost(design.BOOST, design.BOOST_PERIODS, design.BOOSTED)
-    figures = offsets_module.settling(offsets_module.run(candidate, offsets_module.draw(sigma)))
-    assert figures["within"] == 1.0
-    assert figures["period_all"] == 13
-
-
-def test_boost_of_one_branch_differs_from_all():
-    offsets = np.zeros(6)
-    offsets[1] = 1e-3
-    alone = offsets_module.run(offsets_module.boost(6, 14, ("s22",)), offsets)
-    every = offsets_module.run(offsets_module.boost(6, 14), offsets)
-    assert alone[-1] == pytest.approx(every[-1], rel=1e-9)
-    assert abs(alone[5] - every[5]) > 1e-4
-
-
-def test_divided_capacitors_step_on_reconnection():
-    offsets = np.zeros(6)
-    offsets[0] = 1e-3
-    plain = offsets_module.run(offsets_module.plain(), offsets)
-    same = offsets_module.run(offsets_module.divided(1, 10), offsets)
-    divided = offsets_module.run(offsets_module.divided(6, 10), offsets)
-    boosted = offsets_module.run(offsets_module.boost(6, 10), offsets)
-    assert np.allclose(same, plain, rtol=0, atol=1e-15)
-    assert divided[-1] == pytest.approx(plain[-1], rel=1e-6)
-    assert divided[9] == pytest.approx(boosted[9], rel=1e-12)
-    assert abs(divided[30] - boosted[30]) > 2e-4
-
-
-def test_boost_of_unknown_branch_fails():
-    with pytest.raises(ValueError):
-        offsets_module.run(offsets_module.boost(6, 14, ("c1",)), np.zeros(6))
-
-
-def test_boost_capacitors():
-    caps = design.capacitors(1)
-    extra = design.boost_capacitors(caps)
-    assert sorted(extra) == ["i12x", "s01x", "s21x", "s22x"]
-    assert extra["i12x"] == pytest.approx(5 * caps["i12"], rel=1e-12)
-
-
 def test_needed_sigma():
     assert offsets_module.needed_sigma() == pytest.approx(0.88e-3, abs=0.01e-3)
-    candidate = offsets_module.boost(design.BOOST, design.BOOST_PERIODS, design.BOOSTED)
-    assert offsets_module.needed_sigma(candidate) == pytest.approx(8.69e-3, abs=0.01e-3)
 
 
 def test_seeded_draw_repeats():

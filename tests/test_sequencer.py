@@ -71,7 +71,7 @@ def test_flop_count(gate_netlist):
     text = gate_netlist.read_text()
     flops = re.findall(r"^\s*(sky130_fd_sc_hd__df\w+)\s", text, flags=re.M)
     gates = re.findall(r"^\s*sky130_fd_sc_hd__dlclkp_1\s", text, flags=re.M)
-    assert 0 < len(flops) <= 15
+    assert 0 < len(flops) <= 6
     assert len(gates) == 1
     assert not re.search(r"sky130_fd_sc_hd__(fill|decap|tapvpwrvgnd)", text)
 

@@ -9,7 +9,7 @@ module sequencer_tb;
     localparam realtime SETTLE = 1000.0;
     localparam realtime SKEW   = 5.0;
     localparam realtime OFFSET = 1500.0;
-    localparam int      CYCLES = 22;
+    localparam int      CYCLES = 12;
 
     logic clk      = 1'b0;
     logic run      = 1'b1;
@@ -18,7 +18,7 @@ module sequencer_tb;
     logic watching = 1'b0;
 
     wire gclk, int_rst, int_rst_b, cmfb_preset, cmfb_preset_b;
-    wire cmfb_hold, cmfb_hold_b, bias_en, boost, ready;
+    wire cmfb_hold, cmfb_hold_b, bias_en, ready;
 
     int      failures        = 0;
     int      unknown_outputs = 0;
@@ -31,7 +31,7 @@ module sequencer_tb;
         .int_rst(int_rst), .int_rst_b(int_rst_b),
         .cmfb_preset(cmfb_preset), .cmfb_preset_b(cmfb_preset_b),
         .cmfb_hold(cmfb_hold), .cmfb_hold_b(cmfb_hold_b),
-        .bias_en(bias_en), .boost(boost), .ready(ready)
+        .bias_en(bias_en), .ready(ready)
     );
 
     // ========================================================================
@@ -65,11 +65,11 @@ module sequencer_tb;
         // Reduction XOR is unknown when any bit is, and Icarus's $isunknown
         // misreads concatenations of nets.
         if (^{gclk, int_rst, int_rst_b, cmfb_preset, cmfb_preset_b,
-              cmfb_hold, cmfb_hold_b, bias_en, boost, ready} === 1'bx) begin
+              cmfb_hold, cmfb_hold_b, bias_en, ready} === 1'bx) begin
             unknown_outputs++;
-            fail(label, $sformatf("an output is unknown (gclk %b, int_rst %b/%b, preset %b/%b, hold %b/%b, bias_en %b, boost %b, ready %b)",
+            fail(label, $sformatf("an output is unknown (gclk %b, int_rst %b/%b, preset %b/%b, hold %b/%b, bias_en %b, ready %b)",
                                   gclk, int_rst, int_rst_b, cmfb_preset, cmfb_preset_b,
-                                  cmfb_hold, cmfb_hold_b, bias_en, boost, ready));
+                                  cmfb_hold, cmfb_hold_b, bias_en, ready));
         end
     endtask
 
@@ -89,8 +89,7 @@ module sequencer_tb;
         expect_bit(where, "int_rst",     int_rst,     k < 5);
         expect_bit(where, "cmfb_hold",   cmfb_hold,   k < 4);
         expect_bit(where, "cmfb_preset", cmfb_preset, k == 3);
-        expect_bit(where, "boost",       boost,       k < 19 || (k == 19 && clock_high));
-        expect_bit(where, "ready",       ready,       k >= 19);
+        expect_bit(where, "ready",       ready,       k >= 9);
         // A reset in ph1 lets the open gate finish its high phase
         if (k > 0) expect_bit(where, "gclk", gclk, clock_high && k >= 3);
     endtask
@@ -100,7 +99,6 @@ module sequencer_tb;
         expect_bit(label, "int_rst",     int_rst,     1'b1);
         expect_bit(label, "cmfb_hold",   cmfb_hold,   1'b1);
         expect_bit(label, "cmfb_preset", cmfb_preset, 1'b0);
-        expect_bit(label, "boost",       boost,       1'b1);
         expect_bit(label, "ready",       ready,       1'b0);
     endtask
 

@@ -7,9 +7,7 @@ octave, clocked at 60 kHz and fully differential. Two modified Fleischer-Laker
 type-F biquads in cascade each carry a resampler, so input and output are both
 valid in ph1 (``clk`` high). During power-down the integrating capacitors are
 held in reset and the common-mode feedback capacitors keep their operating
-charge, so the channel wakes in a few clock cycles. For 14 clock periods
-after the reset, the switched branches carry six times their capacitance, so
-the amplifiers' offsets settle before `ready` rises. Every block is
+charge, so the channel wakes in a few clock cycles. Every block is
 hand-written SPICE at transistor level, and the wake-up sequencer is
 SystemVerilog synthesised to the kit's standard cells.
 
@@ -24,7 +22,6 @@ The channel is built as shown below. Leaf blocks are in capitals.
             |     v                                                                  |
             | section2: AMP int1, AMP int2, CAPARRAY2, AMP resampler, TGATE, VGSW    |-> outp, outn
  clk ------>| SEQUENCER --gclk--> PHASEGEN --> ph1, ph1e, ph2, ph2e and complements  |
-            |     |  boost ----------> PHASEGATE --> boost phases of both sections    |
  en ------->|   ^ bias_ok    int_rst, cmfb_preset, cmfb_hold, bias_en                |-> ready
             |   +--- BIAS (beta multiplier, start-up, bias_ok)    VREF (vcmi, vcmo)  |
             +-----------------------------------------------------------------------+
@@ -35,7 +32,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 36faa2b, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit b670925, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -43,24 +40,24 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -6.04 dB | -6.05 dB | -6.00 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 50.31 dB | not judged | not judged | `response` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.88 dB | -5.84 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.55 dB | not judged | not judged | `response` |
 | DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.007 to +0.023 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 9 / 10 cycles | 9 / 5 cycles | 7 / 8 cycles | `wake` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
 | Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
 | Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 5 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 10 / 10 cycles | 10 / 4 cycles | 12 / 12 cycles | `wake` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 3 cycles | 1 / 4 cycles | 4 / 4 cycles | `wake` |
 | Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 7 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
 | Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.18 us | 0.96 us | `startup` |
-| Supply current, enabled | at most 80 uA, tt | 67.3 uA | not judged | not judged | `power` |
-| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0023 uA | 0.0017 uA | 0.063 uA | `power` |
+| Supply current, enabled | at most 80 uA, tt | 67.2 uA | not judged | not judged | `power` |
+| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 9 / 10 cycles | 9 / 5 cycles | 7 / 8 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
 
 The output offset over the eight mismatch samples is -25.1 to +26.1 mV at tt
 (same run). The crossings of the supply, temperature and passive ranges, and
@@ -83,7 +80,7 @@ the design notes:
 | Command | What it runs |
 |---|---|
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
-| `make mismatch-corners` | `dcgain` (DC gain and wake-up on `SAMPLES` mismatch samples, eight by default) at ss_cold and ff_hot |
+| `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
 
 `JOBS` sets how many simulations run at once (4 by default), each on one
