@@ -32,7 +32,8 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit b670925, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit b670925, and again of
+4296a42 with the same figures, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -113,28 +114,24 @@ The repository is laid out as follows.
 Every channel bench runs with ngspice's default truncation-error tolerance,
 a 500 ns maximum step and a breakpoint guide at each clock edge (Design
 Notes, sections 2 and 8). The table gives each bench of the clean-clone run
-of commit b670925 (`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core
-machine): its simulated time, its runs and the wall minutes of those runs,
-taken from each run folder's first and last file. Each run is one ngspice
-process on one thread. For its first 35 minutes that CI run shared the
-machine with six runs of `make mismatch-corners`, so the runs started then
-(`response` and `dcgain` samples 1 to 5) took about twice their own time.
-The same `dcgain` sample took 17.5 minutes once the machine was free, which
-is the better figure of its CPU time.
+of commit 4296a42 (`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core
+machine, with nothing else running): its simulated time, its runs and the
+minutes of those runs, taken from each run folder's first and last file.
+Each run is one ngspice process on one thread, so its minutes are close to
+its CPU-minutes.
 
-| Bench | Simulated time a run | Runs | Wall minutes, all runs | Minutes a run, machine free |
+| Bench | Simulated time a run | Runs | Minutes, all runs | Minutes a run |
 |---|---|---|---|---|
-| `response` | 2.8 ms | 3 | 115.1 | about 20 (estimate from `dcgain`) |
-| `dcgain` | 2.45 ms | 8 | 229.1 | 17.5 |
-| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 60.5 | 9.2 to 11.1 |
-| `power` | 1.0 ms | 3 | 13.4 | 4.2 to 5.0 |
-| `loop` | AC | 3 | 0.4 | 0.1 |
+| `response` | 2.8 ms | 3 | 65.2 | 20.5 to 24.1 |
+| `dcgain` | 2.45 ms | 8 | 155.4 | 18.1 to 20.8 |
+| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 68.8 | 10.1 to 12.8 |
+| `power` | 1.0 ms | 3 | 16.8 | 5.5 to 5.8 |
+| `loop` | AC | 3 | 0.4 | 0.1 to 0.2 |
 | `startup` | 0.1 ms | 3 | 0.2 | 0.1 |
 | planted fault (`startup`) | 0.1 ms | one a corner | 5 s in all | |
 
-With the machine free the benches need about 280 CPU-minutes, against a
-target of 200, and `.ci/run` took 3416 s (57 minutes) in that shared run,
-against the specification's 30-minute aim. The first cut took 4509 s with
-`trtol=1`. A free run would take about 45 minutes, an estimate that was not
-measured. On a machine with two cores the benches alone would take about
-two and a half hours, over CI's 120-minute limit.
+The benches took about 306 CPU-minutes in all, against a target of 200, and
+`.ci/run` took 2591 s (43 minutes), against the specification's 30-minute
+aim. The first cut took 4509 s with `trtol=1`. On a machine with two cores
+the benches alone would take about two and a half hours, over CI's
+120-minute limit.
