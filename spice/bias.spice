@@ -76,7 +76,7 @@ xo6    ibias6   nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=10   l
 * ============================================================================
 * Supply-good reference current
 * ============================================================================
-* two vgs plus a small ptat drop put the threshold between 1.42 and 1.58 V
+* two vgs plus a small ptat drop set the supply-good threshold
 xgsw   gtop     enb      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.25 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xg1    gtop     g1       vss      sky130_fd_pr__res_high_po_0p35 l=69
 xg2    g1       g2       vss      sky130_fd_pr__res_high_po_0p35 l=69
@@ -98,11 +98,21 @@ xgrstl senslo   enb      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l
 * ============================================================================
 * Current comparators
 * ============================================================================
-* lowsup falls once the reference current exceeds a quarter of the bias
+* lowsup falls once 1.5 times the reference current exceeds a quarter of the
+* bias, which puts the threshold six sigma of mismatch below 1.62 V at ss_cold
 xcapa  cahalf   pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xcapb  lowsup   pbias    cahalf   vdd      sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xcanh  lowsup   senshi   camid    vss      sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xcanl  camid    senslo   vss      vss      sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xcanh2 lowsup   senshi   camid    vss      sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xcanl2 camid    senslo   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* hysteresis: bias_ok adds another half, so the falling threshold sits
+* about 60 mV lower and supply noise cannot restart the sequence. The
+* reference current itself is left alone, because running shares it.
+xcanh3 lowsup   senshi   cahys    vss      sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xcanl3 cahys    senslo   cahsw    vss      sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xcasw  cahsw    bias_ok  vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xcaclp lowsup   bias_en  vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * running rises once the bias exceeds half the reference current

@@ -102,6 +102,19 @@ def test_port_order(cells):
     assert ".include" not in text and ".model" not in text
 
 
+def test_wire_estimates(cells):
+    text = netlist.convert(SMALL, cells, ["clk", "rst_n", "q", "q_b"], outputs=OUTPUTS)
+    wires = sorted(line for line in text.splitlines() if line.startswith("Cw_"))
+    assert wires == [
+        "Cw__0_ _0_ vss 5.25f",
+        "Cw_clk clk vss 3.75f",
+        "Cw_q q vss 5.25f",
+        "Cw_q_b q_b vss 3.75f",
+        "Cw_rst_n rst_n vss 3.75f",
+        "Cw_tie_LO tie_LO vss 3.75f",
+    ]
+
+
 def test_module_port_order_by_default(cells):
     text = netlist.convert(SMALL, cells, outputs=OUTPUTS)
     assert ".subckt top vdd vss clk rst_n q q_b" in text
