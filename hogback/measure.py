@@ -104,3 +104,34 @@ def settle_index(values, final, tolerance):
     if outside[-1] == len(values) - 1:
         raise MeasureError("the record ends outside the tolerance")
     return int(outside[-1] + 1)
+
+
+RESTART_EN_DELAY = 5e-6
+
+
+def restarts(time, reset, enable, vdd):
+    """Rises of the integrator reset with en high, after the first release.
+
+    A reset that follows en falling is a power-down, not a restart. The
+    benches ramp en over 2 us, and the sequencer's gate switches before the
+    pin reads half the supply (0.35 us before it in the power bench at tt),
+    so en is read RESTART_EN_DELAY after each rise, when a falling en has
+    ended its ramp.
+    """
+    releases = edges(time, reset, vdd / 2, "fall")
+    if len(releases) == 0:
+        raise MeasureError("the integrators are never released")
+    rises = edges(time, reset, vdd / 2, "rise")
+    rises = rises[rises > releases[0]]
+    return int(np.sum(np.interp(rises + RESTART_EN_DELAY, time, enable) > vdd / 2))
+
+
+def harmonics(times, values, fundamental, count=9):
+    """Amplitudes of the fundamental and its harmonics up to count, in order."""
+    amplitudes, _ = fit_tones(times, values, [fundamental * k for k in range(1, count + 1)])
+    return amplitudes
+
+
+def distortion_db(amplitudes):
+    """Total harmonic distortion of amplitudes from harmonics(), in dB."""
+    return db(math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0])

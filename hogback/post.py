@@ -2,7 +2,8 @@
 # post.py  figures from the channel benches' waveforms
 # ----------------------------------------------------------------------------
 """python3 -m hogback.post BENCH [--case RUN], run in the bench's run folder
-or with SIGNOFF_DIR set. Prints figures as 'name = value' lines."""
+or with SIGNOFF_DIR set. Prints figures as 'name = value' lines, the count of
+sequence restarts first."""
 
 import os
 import sys
@@ -122,10 +123,12 @@ def dcgain(time, clock, vout, reset, common, enable, ready, vdd):
     and the common mode's is its mean over the last samples before the step.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    # After a restart the fit starts from the last release, and the restart
+    # row fails the run.
     releases = measure.edges(time, reset, vdd / 2, "fall")
-    if len(releases) != 1:
-        raise measure.MeasureError(f"expected one integrator release, saw {len(releases)}")
-    gain, offset, residual = dcgain_fit(instants, samples, releases[0])
+    if len(releases) == 0:
+        raise measure.MeasureError("the integrators are never released")
+    gain, offset, residual = dcgain_fit(instants, samples, releases[-1])
     figures = [("dc_gain_db", measure.db(gain)), ("offset_mv", 1e3 * offset), ("fit_residual_mv", 1e3 * residual)]
 
     rises = measure.edges(time, enable, vdd / 2, "rise")
@@ -212,7 +215,7 @@ def wake(time, columns, vdd, case="12"):
     ramp, while the output common mode still follows the supply, so that run
     gives the count alone.
     """
-    clock, enable, supply, outp, outn, ready = columns
+    clock, enable, supply, outp, outn, ready = columns[:6]
     instants, _ = measure.read_ph1(time, clock, clock, vdd)
     outp, outn = np.interp(instants, time, outp), np.interp(instants, time, outn)
     if case == "3":
@@ -230,7 +233,43 @@ def wake(time, columns, vdd, case="12"):
     return figures
 
 
-COLUMNS = {"response": 2, "dcgain": 6, "wake": 6}
+TONE = 200.0
+TONE_WINDOW = 1 / TONE
+TONE_SETTLE_CYCLES = 20
+
+
+def tone(time, clock, vout, reset, vdd):
+    """Distortion of the full-scale tone in every one-period window.
+
+    The windows end on each whole millisecond from the first that starts
+    TONE_SETTLE_CYCLES after the last release, and the last ends at the last
+    read of the record. Nine harmonics are fitted to the reads in each.
+    """
+    instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    releases = measure.edges(time, reset, vdd / 2, "fall")
+    if len(releases) == 0:
+        raise measure.MeasureError("the integrators are never released")
+    start = releases[-1] + TONE_SETTLE_CYCLES / FCLK
+    last = instants[-1]
+    if last - TONE_WINDOW < start:
+        raise measure.MeasureError("the record holds no whole period after the wake-up")
+    ends = [m * 1e-3 for m in range(int(np.ceil((start + TONE_WINDOW) * 1e3)), int(last * 1e3) + 1)]
+    figures = []
+    for end in ends:
+        keep = (instants > end - TONE_WINDOW - 1e-9) & (instants <= end)
+        amplitudes = measure.harmonics(instants[keep], samples[keep], TONE)
+        figures.append((f"thd_{round(end * 1e3)}ms_db", measure.distortion_db(amplitudes)))
+    keep = instants > last - TONE_WINDOW + 0.5 / FCLK
+    amplitudes = measure.harmonics(instants[keep], samples[keep], TONE)
+    return figures + [("thd_last_db", measure.distortion_db(amplitudes)),
+                      ("fundamental_last_mv", 1e3 * amplitudes[0]),
+                      ("third_last_uv", 1e6 * amplitudes[2])]
+
+
+# columns written by each bench, and which of them are the integrator reset
+# and en, for the restart count
+COLUMNS = {"response": 4, "dcgain": 6, "wake": 7, "power": 2, "tone": 4}
+RESET_ENABLE = {"response": (2, 3), "dcgain": (2, 4), "wake": (6, 1), "power": (1, 0), "tone": (2, 3)}
 
 
 def main(argv):
@@ -247,12 +286,17 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     time, columns = measure.read_columns(folder / f"{bench}.txt", COLUMNS[bench])
+    figures = []
     if bench == "wake":
         figures = wake(time, columns, vdd, case)
     elif bench == "dcgain":
         figures = dcgain(time, *columns, vdd)
-    else:
-        figures = response(time, *columns, vdd).items()
+    elif bench == "response":
+        figures = list(response(time, *columns[:2], vdd).items())
+    elif bench == "tone":
+        figures = tone(time, *columns[:3], vdd)
+    reset, enable = (columns[k] for k in RESET_ENABLE[bench])
+    figures.insert(0, ("restarts", measure.restarts(time, reset, enable, vdd)))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

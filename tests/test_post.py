@@ -241,6 +241,82 @@ def test_main_refuses_unknown_wake_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         post.main(["wake", "--case", "three"])
-    (tmp_path / "wake.txt").write_text("".join(f"{k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0 {k}e-6 0\n" for k in range(10)))
+    (tmp_path / "wake.txt").write_text("".join(f"{k}e-6 0 " * 7 + "\n" for k in range(10)))
     with pytest.raises(measure.MeasureError):
         post.main(["wake", "--case", "5"])
+
+
+# ============================================================================
+# Restarts
+# ============================================================================
+def reset_record(pulses):
+    """Integrator reset high until 5 us and over each (start, stop, en) pulse."""
+    time = np.arange(0, 100e-6, 0.1e-6)
+    reset = np.where(time < 5e-6, VDD, 0.0)
+    enable = np.full_like(time, VDD)
+    for start, stop, en in pulses:
+        inside = (time >= start) & (time < stop)
+        reset[inside] = VDD
+        if not en:
+            # en still reads high when the reset rises, and crosses half the
+            # supply 0.4 us later, as in the power bench
+            enable[(time >= start + 0.4e-6) & (time < stop)] = 0.0
+    return time, reset, enable
+
+
+def test_restarts_counted_while_enabled():
+    time, reset, enable = reset_record([(20e-6, 30e-6, True), (50e-6, 52e-6, True)])
+    assert measure.restarts(time, reset, enable, VDD) == 2
+
+
+def test_power_down_is_no_restart():
+    time, reset, enable = reset_record([(20e-6, 30e-6, False)])
+    assert measure.restarts(time, reset, enable, VDD) == 0
+    time, reset, enable = reset_record([(20e-6, 30e-6, False), (60e-6, 61e-6, True)])
+    assert measure.restarts(time, reset, enable, VDD) == 1
+
+
+def test_restarts_need_a_release():
+    time = np.arange(0, 10e-6, 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.restarts(time, np.full_like(time, VDD), np.full_like(time, VDD), VDD)
+
+
+# ============================================================================
+# Tone
+# ============================================================================
+def tone_record(third, fifth=0.0, duration=7.2e-3, restart_at=None):
+    """Full-scale 200 Hz output with given third and fifth harmonics, in volts."""
+    def value(t):
+        phase = 2 * math.pi * post.TONE * t
+        return 0.5 * np.sin(phase) + third * np.sin(3 * phase + 0.3) + fifth * np.cos(5 * phase) + 0.002
+    time, clock, vout = waveform(duration, value)
+    reset = np.where(time < 0.1e-3, VDD, 0.0)
+    if restart_at is not None:
+        reset[(time > restart_at) & (time < restart_at + 20e-6)] = VDD
+    return time, clock, vout, reset
+
+
+@pytest.mark.parametrize("third, level", [(0.5e-3, -60.0), (1e-3, -53.98)])
+def test_tone_known_distortion(third, level):
+    figures = dict(post.tone(*tone_record(third), VDD))
+    assert figures["thd_last_db"] == pytest.approx(level, abs=0.05)
+    assert figures["third_last_uv"] == pytest.approx(third * 1e6, rel=0.01)
+    assert figures["fundamental_last_mv"] == pytest.approx(500.0, rel=1e-3)
+    assert [name for name in figures if name.startswith("thd_") and name.endswith("ms_db")] == \
+        ["thd_6ms_db", "thd_7ms_db"]
+
+
+def test_tone_sums_every_harmonic():
+    figures = dict(post.tone(*tone_record(0.3e-3, fifth=0.4e-3), VDD))
+    assert figures["thd_last_db"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_tone_windows_start_after_the_last_release():
+    figures = dict(post.tone(*tone_record(0.5e-3, duration=9.2e-3, restart_at=2.5e-3), VDD))
+    assert [name for name in figures if name.endswith("ms_db")] == ["thd_8ms_db", "thd_9ms_db"]
+
+
+def test_tone_short_record_fails():
+    with pytest.raises(measure.MeasureError):
+        post.tone(*tone_record(0.5e-3, duration=4e-3), VDD)
