@@ -3,6 +3,9 @@ dcgain: untrimmed DC gain and wake-up count on one mismatch sample
 .include ../spice/section.spice
 .include ../spice/channel.spice
 .include fixture.inc
+.include sequencer_rtl.inc
+
+Xdut  vdd 0 inp inn outp outn clk en ready channel_rtl
 
 * ============================================================================
 * Stimulus

@@ -3,6 +3,11 @@ power: supply current enabled and powered down with the clock held
 .include ../spice/section.spice
 .include ../spice/channel.spice
 .include fixture.inc
+.include guide.inc
+
+Xdut  vdd 0 inp inn outp outn clk en ready channel
+* the clock runs until 0.305 ms; the guide covers that and one period more
+Xguide guide start=0 periods=20
 
 * ============================================================================
 * Stimulus
@@ -23,7 +28,7 @@ Rsn   cm   inn 1k
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(en) v(xdut.int_rst)
 tran 20n 1.0m 0 500n
 meas tran ion  avg i(vdd) from=0.2m to=0.3m
 meas tran ioffh avg i(vdd) from=0.55m to=0.65m
@@ -34,5 +39,6 @@ let idd_off_ua_low = -ioffl*1e6
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua_high"
 echo "idd_off_ua = $&idd_off_ua_low"
+wrdata power.txt v(en) v(xdut.int_rst)
 .endc
 .end

@@ -3,6 +3,9 @@ response: gain at 1 kHz and 4 kHz against the DC gain
 .include ../spice/section.spice
 .include ../spice/channel.spice
 .include fixture.inc
+.include sequencer_rtl.inc
+
+Xdut  vdd 0 inp inn outp outn clk en ready channel_rtl
 
 * ============================================================================
 * Stimulus
@@ -29,9 +32,9 @@ Rsn   t4n  inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn)
+save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en)
 tran 20n 2.8m 0 500n
 let vout = v(outp) - v(outn)
-wrdata response.txt v(clk) vout
+wrdata response.txt v(clk) vout v(xdut.int_rst) v(en)
 .endc
 .end

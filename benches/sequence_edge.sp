@@ -6,6 +6,10 @@ sequence_edge: wake sequence of the channel with a slow clock edge
 .include ../spice/section.spice
 .include ../spice/channel.spice
 .include fixture.inc
+.include guide.inc
+
+Xdut  vdd 0 inp inn outp outn clk en ready channel
+Xguide guide
 
 * ============================================================================
 * Stimulus

@@ -3,6 +3,13 @@ wake: clock cycles from enable to a settled output, three wake cases
 .include ../spice/section.spice
 .include ../spice/channel.spice
 .include fixture.inc
+.include guide.inc
+
+Xdut  vdd 0 inp inn outp outn clk en ready channel
+* one guide while the clock runs before the power-down and one from the
+* period in which it returns; case 3 runs the clock throughout
+Xguide1 guide start=0 periods={case == 3 ? 1e6 : ceil((off+7u)*fclk)+1}
+Xguide2 guide start={case == 3 ? 1 : floor((on-20u)*fclk)/fclk} periods={ceil((1.85m-on+20u)*fclk)+2}
 
 * ============================================================================
 * Stimulus
@@ -29,20 +36,20 @@ Rsn   cm inn 1k
 .control
 set num_threads=1
 save v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst)
-+ v(xdut.xs1.g1p) v(xdut.xs1.g1n) v(xdut.xs1.o1p) v(xdut.xs1.o1n)
-+ v(xdut.xs1.g2p) v(xdut.xs1.g2n) v(xdut.xs1.xcore.o2p) v(xdut.xs1.xcore.o2n) v(xdut.xs1.g3p) v(xdut.xs1.g3n) v(xdut.mid_p) v(xdut.mid_n)
-+ v(xdut.xs2.g1p) v(xdut.xs2.g1n) v(xdut.xs2.o1p) v(xdut.xs2.o1n)
-+ v(xdut.xs2.g2p) v(xdut.xs2.g2n) v(xdut.xs2.xcore.o2p) v(xdut.xs2.xcore.o2n) v(xdut.xs2.g3p) v(xdut.xs2.g3n)
++ v(xdut.xcore.xs1.g1p) v(xdut.xcore.xs1.g1n) v(xdut.xcore.xs1.o1p) v(xdut.xcore.xs1.o1n)
++ v(xdut.xcore.xs1.g2p) v(xdut.xcore.xs1.g2n) v(xdut.xcore.xs1.xcore.o2p) v(xdut.xcore.xs1.xcore.o2n) v(xdut.xcore.xs1.g3p) v(xdut.xcore.xs1.g3n) v(xdut.xcore.mid_p) v(xdut.xcore.mid_n)
++ v(xdut.xcore.xs2.g1p) v(xdut.xcore.xs2.g1n) v(xdut.xcore.xs2.o1p) v(xdut.xcore.xs2.o1n)
++ v(xdut.xcore.xs2.g2p) v(xdut.xcore.xs2.g2n) v(xdut.xcore.xs2.xcore.o2p) v(xdut.xcore.xs2.xcore.o2n) v(xdut.xcore.xs2.g3p) v(xdut.xcore.xs2.g3n)
 tran 20n $&stop 0 500n
-wrdata wake.txt v(clk) v(en) v(vdd) v(outp) v(outn) v(ready)
+wrdata wake.txt v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst)
 
 * section 1 at the integrator release
-let s1_int1_in_cm = (v(xdut.xs1.g1p) + v(xdut.xs1.g1n)) / 2
-let s1_int1_out_cm = (v(xdut.xs1.o1p) + v(xdut.xs1.o1n)) / 2
-let s1_int2_in_cm = (v(xdut.xs1.g2p) + v(xdut.xs1.g2n)) / 2
-let s1_int2_out_cm = (v(xdut.xs1.xcore.o2p) + v(xdut.xs1.xcore.o2n)) / 2
-let s1_res_in_cm = (v(xdut.xs1.g3p) + v(xdut.xs1.g3n)) / 2
-let s1_res_out_cm = (v(xdut.mid_p) + v(xdut.mid_n)) / 2
+let s1_int1_in_cm = (v(xdut.xcore.xs1.g1p) + v(xdut.xcore.xs1.g1n)) / 2
+let s1_int1_out_cm = (v(xdut.xcore.xs1.o1p) + v(xdut.xcore.xs1.o1n)) / 2
+let s1_int2_in_cm = (v(xdut.xcore.xs1.g2p) + v(xdut.xcore.xs1.g2n)) / 2
+let s1_int2_out_cm = (v(xdut.xcore.xs1.xcore.o2p) + v(xdut.xcore.xs1.xcore.o2n)) / 2
+let s1_res_in_cm = (v(xdut.xcore.xs1.g3p) + v(xdut.xcore.xs1.g3n)) / 2
+let s1_res_out_cm = (v(xdut.xcore.mid_p) + v(xdut.xcore.mid_n)) / 2
 meas tran release_s1_int1_in_cm find s1_int1_in_cm when v(xdut.int_rst)=0.9 fall=1
 meas tran release_s1_int1_out_cm find s1_int1_out_cm when v(xdut.int_rst)=0.9 fall=1
 meas tran release_s1_int2_in_cm find s1_int2_in_cm when v(xdut.int_rst)=0.9 fall=1
@@ -51,11 +58,11 @@ meas tran release_s1_res_in_cm find s1_res_in_cm when v(xdut.int_rst)=0.9 fall=1
 meas tran release_s1_res_out_cm find s1_res_out_cm when v(xdut.int_rst)=0.9 fall=1
 
 * section 2 at the integrator release
-let s2_int1_in_cm = (v(xdut.xs2.g1p) + v(xdut.xs2.g1n)) / 2
-let s2_int1_out_cm = (v(xdut.xs2.o1p) + v(xdut.xs2.o1n)) / 2
-let s2_int2_in_cm = (v(xdut.xs2.g2p) + v(xdut.xs2.g2n)) / 2
-let s2_int2_out_cm = (v(xdut.xs2.xcore.o2p) + v(xdut.xs2.xcore.o2n)) / 2
-let s2_res_in_cm = (v(xdut.xs2.g3p) + v(xdut.xs2.g3n)) / 2
+let s2_int1_in_cm = (v(xdut.xcore.xs2.g1p) + v(xdut.xcore.xs2.g1n)) / 2
+let s2_int1_out_cm = (v(xdut.xcore.xs2.o1p) + v(xdut.xcore.xs2.o1n)) / 2
+let s2_int2_in_cm = (v(xdut.xcore.xs2.g2p) + v(xdut.xcore.xs2.g2n)) / 2
+let s2_int2_out_cm = (v(xdut.xcore.xs2.xcore.o2p) + v(xdut.xcore.xs2.xcore.o2n)) / 2
+let s2_res_in_cm = (v(xdut.xcore.xs2.g3p) + v(xdut.xcore.xs2.g3n)) / 2
 let s2_res_out_cm = (v(outp) + v(outn)) / 2
 meas tran release_s2_int1_in_cm find s2_int1_in_cm when v(xdut.int_rst)=0.9 fall=1
 meas tran release_s2_int1_out_cm find s2_int1_out_cm when v(xdut.int_rst)=0.9 fall=1
