@@ -11,7 +11,7 @@ CORNER   ?= tt
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays test signoff check plots crossings slow-clock mismatch-corners clean
+.PHONY: all build setup arrays test signoff check plots crossings slow-clock tone-long tone-reference mismatch-corners clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -66,6 +66,16 @@ crossings: build
 slow-clock: build
 	$(PYTHON) -m hogback.crossings build/outside.toml
 	signoff sim build/outside.toml sequence_edge --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/slow_clock
+
+RECORD ?= 7m
+
+tone-long: build
+	$(PYTHON) -m hogback.crossings build/outside.toml
+	signoff sim build/outside.toml tone --corner tt,ss_cold,ff_hot,ff_1v98_room --samples 0 --at record=$(RECORD) -j $(JOBS) --out build/tone_long
+
+tone-reference: build
+	$(PYTHON) -m hogback.crossings build/outside.toml
+	signoff sim build/outside.toml tone --corner ss_cold --samples 0 --at record=$(RECORD) --at reference=1 --out build/tone_reference
 
 mismatch-corners: build
 	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners

@@ -22,10 +22,25 @@ CROSSINGS = (
     ("ff_high_passive", "ff", 1.98,  85, "high"),
 )
 
+# the full-scale tone of make tone-long also runs at ff, 1.98 V, 27 C
+EXTRA_CORNERS = (
+    ("ff_1v98_room",    "ff", 1.98,  27, "low"),
+)
+
+# response at ff, 1.98 V, -40 C takes over an hour alone, and these runs
+# share the machine, so every time-out of the outside runs is four times CI's
+PATIENCE = "patience = 4\n"
+
 EXTRA_BENCHES = '''
 [[bench]]
 name = "sequence_edge"
 deck = "benches/sequence_edge.sp"
+
+[[bench]]
+name    = "tone"
+deck    = "benches/tone.sp"
+post    = "python3 -m hogback.post tone"
+minutes = 600
 '''
 
 
@@ -39,8 +54,11 @@ def configuration(text):
     kept = faults.sub("", text)
     if "fault" in tomllib.loads(kept):
         raise ValueError("a fault entry was not removed")
-    return (kept.rstrip() + "\n\n# crossings\n" + "".join(corner(*entry) for entry in CROSSINGS)
-            + EXTRA_BENCHES)
+    corners = "".join(corner(*entry) for entry in CROSSINGS + EXTRA_CORNERS)
+    kept, count = re.subn(r"^(include = .*\n)", r"\1" + PATIENCE, kept, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError("the configuration has no include line")
+    return kept.rstrip() + "\n\n# crossings\n" + corners + EXTRA_BENCHES
 
 
 def main(argv):

@@ -27,9 +27,10 @@ fails = "spec:loop"
 def test_faults_removed_and_corners_added():
     config = tomllib.loads(crossings.configuration(SOURCE))
     assert "fault" not in config
-    assert [bench["name"] for bench in config["bench"]] == ["loop", "sequence_edge"]
+    assert config["patience"] == 4
+    assert [bench["name"] for bench in config["bench"]] == ["loop", "sequence_edge", "tone"]
     names = [corner["name"] for corner in config["corner"]]
-    assert names == [entry[0] for entry in crossings.CROSSINGS]
+    assert names == [entry[0] for entry in crossings.CROSSINGS + crossings.EXTRA_CORNERS]
 
 
 def test_each_crossing_pairs_opposite_ends():
