@@ -85,7 +85,7 @@ The runs below were made with that deck, each a separate ``signoff sim`` run.
      - ss_cold
      - wrong
 
-The fix is a guide source in ``benches/fixture.inc`` that is connected to no
+The fix is a guide source (now ``benches/guide.inc``) that is connected to no
 node of the channel and places a breakpoint every sixteenth of the clock edge
 and 3 ns after it, on both edges. ngspice then steps at most 0.3 ns (2 ns
 edge) or 0.7 ns (8 ns edge) while the cells switch, and the default ``trtol``
@@ -93,6 +93,58 @@ serves elsewhere. With it the sequence reaches every state at tt, ss_cold
 and ff_hot with 2 ns and 8 ns clock edges at the bench's clock driver
 (``make slow-clock``: preset from 2.35 to 3.35 cycles after ``en``, release at
 4.35 and ``ready`` at 8.35 cycles at all three corners with the 8 ns edge).
+
+The boost counter of section 7 later lost counts in wake case 2. Its state
+went from 7 to 11 on one edge, and ``ready`` never rose. A hand deck of the
+sequencer alone with the bench's clock and guide (not committed) showed that
+ngspice had placed only two time points within 8 ns of that clock edge, and
+the same at 2 or 3 of about 110 edges per run. The clock source and the
+guide each put their next breakpoint only when a time point lands on their
+last one. Both sources put one at the start of every period, ngspice merges
+breakpoints closer than its minimum, and the source whose breakpoint was
+dropped then loses the rest of that edge. Setting that minimum to 1e-14 s
+made it worse (20 edges lost), and a guide of 32 points a clock edge did not
+help. The clock source now starts its edge 1 ns after the period start, off
+every guide breakpoint, and the same deck then kept at least 87 time points
+at every edge of the run and counted the boost correctly in both cases. The
+delay was taken out with the boost in commit 4296a42 and has been put back in
+``benches/fixture.inc``, because a merged breakpoint can cut the clock edge
+of any flop in the sequencer, not only the boost counter's.
+
+The ``dcgain`` runs on eight mismatch samples that followed, with the boost
+in the channel, still restarted the sequence in one or two samples a run (one
+of eight at tt with the first supply-good fix of section 14, two of eight
+with the first cut's bias), 0.1 to 0.3 us after a clock edge, and a
+``response`` run at tt read a fit residual of 0.75 mV rms, ten times its
+usual size. A 0.36 ms rerun of one of those samples that saved the bias
+block's nodes reset at the same instant with ``bias_ok`` at 1.80 V
+throughout, and a rerun that also saved the sequencer's nodes did not reset
+at all. The cause is numerical, in the kit's cell netlists, which carry
+neither junction nor wiring capacitance. The sequencer's netlist was
+therefore given an estimated wire load on every net, as routed logic would
+have (1 fF plus 1 fF a pin, 14 fF on the reset line), and the first rerun no
+longer reset. Sample 7 of the clean-clone CI run of commit 36faa2b still
+restarted with these loads (section 13.3).
+
+That first estimate was withdrawn with the boost in commit 4296a42. The wire
+loads are back in the generated netlist with an estimate from wire length,
+15 um plus 10 um for each pin on the net at 0.15 fF/um (met1 and met2 with
+fringe). A one-pin net carries 3.75 fF and a two-pin net 5.25 fF. The
+reruns above and the counter runs below were made with the first estimate.
+
+With the wire loads, ``make slow-clock`` (8 ns clock edge) still found the
+boost count wrong at ff_hot. The binary counter went from 4 to 0 on one edge,
+stopped for three edges and started again, with 94 or more time points at
+every edge, while tt and ss_cold were correct. The count was made a
+seven-stage Johnson counter, held empty through the reset, whose stages take
+the one before them directly, as the reset synchroniser's do, with a gate
+only at the first stage and at ``boost_q``. It fills and empties once in the
+14 periods after the release. With it ``make slow-clock`` gave the release
+at 4.35 cycles, ``ready`` at 18.35 and the end of ``boost`` at 18.85 at tt,
+ss_cold and ff_hot. The cause of the lost counts was not found. The Johnson
+counter was withdrawn with the boost in commit 4296a42. In the clean-clone
+CI run of commit 36faa2b the boost flop of a mismatch sample at tt still fell
+before its count ended, so ``ready`` rose at 8.35 cycles (section 13.3).
 
 3. Start-Up Measurement Reported Stale Figures
 ==============================================
@@ -273,6 +325,20 @@ one acts only on the offsets or only during the first periods.
      - 11 / 14
      - 14 / 14
      - 15.4 / 19.7
+   * - (g) boost of S01, S21, I12 and S22 only, k = 6 for M = 14 periods
+     - 100 / 100
+     - 11 / 14
+     - 13 / 14
+     - 17.2 / 22.0
+   * - (h) C1 and C2 divided by 6 for 10 periods
+     - 90.0 to 93.0 / 78.8
+     - 48 / 52
+     - 53 / 56
+     - 17.2 / 22.0
+
+Rows (g) and (h) come from the model of commit 36faa2b. Their options were
+taken out of ``hogback.offsets`` with the boost in commit 4296a42, so the
+model in the tree no longer prints them.
 
 Chopping (d) was not run again. The earlier chopped variant of the model met
 the limit in 56 % of draws.
@@ -313,27 +379,65 @@ C1.
 7.2 Choice
 ----------
 
-Only the boost (f) meets the limit at every corner's sigma and at the bound,
-and it leaves the OTA unchanged. For the first M = 14 periods after release
-every integrator input branch (S01, S21, N02, alpha, beta, I12 and S22)
-carries k = 6 times its capacitance, so the poles run about six times faster.
-The offset-settled state depends only on capacitor ratios, which the boost
-keeps, so the state reached in the boost is the final one. Each of those
-branches would get a second array of 5 times its units with its own
-switches, parked with both plates on their references while ``boost`` is
-low, and the sequencer would assert ``boost`` from the release for 14
-periods, with ``ready`` at cycle 20.
+Only the boosts (f) and (g) meet the limit at every corner's sigma and at the
+bound, and both leave the OTA unchanged. For the first M = 14 periods after
+release a boost multiplies integrator input branches by k = 6, so the poles
+run about six times faster. The offset-settled state depends only on
+capacitor ratios, which the boost keeps, so the state reached in the boost
+is the final one when every branch is boosted and nearly the final one
+otherwise.
 
-The boost was not built. It adds about 142 units a side to section 1 and 284
-to section 2, about 85 pF in all, more than twice the arrays' 37 pF, and
-about 1,000 more devices, which would raise the cost of every channel run. The second amplifier's ph1 load grows by the same factor, so its
-settling during the boost must be checked at ss_cold first. That is a change
-of the plan, for its own design review, so ``wake_mismatch`` and
-``ready_margin_mismatch`` stay in ``signoff/pending`` with the figures of the
-transistor run (section 8).
+In the boost (f) every integrator input branch (S01, S21, N02, alpha, beta,
+I12 and S22) carries k = 6 times its capacitance. Each of those branches
+would get a second array of 5 times its units with its own switches, parked
+with both plates on their references while ``boost`` is low, and the
+sequencer would assert ``boost`` from the release for 14 periods, with
+``ready`` at cycle 20.
+
+The boost (f) was not built. It adds about 142 units a side to section 1 and
+284 to section 2, about 85 pF in all, more than twice the arrays' 37 pF and
+most of it in beta, and about 1,000 more devices, which would raise the cost
+of every channel run. The second amplifier's ph1 load grows by the same
+factor, so its settling during the boost must be checked at ss_cold first.
+That is a change of the plan, for its own design review, so
+``wake_mismatch`` and ``ready_margin_mismatch`` stay in ``signoff/pending``
+with the figures of the transistor run (section 8).
+
+Boosting only the four branches whose top plates are switched (g) leaves
+alpha, beta and N02 alone. Their charge amplifier then settles the first
+integrator about 0.28 e2 away from its final state, which the periods after
+the boost remove. (g) needs 8.69 mV of sigma for 99 % (the worst period from
+15 on), 1.6 times the measured sigma and 1.2 times the bound, and costs
+23.9 pF.
+
+Dividing the integrating capacitors (h) costs no capacitance, but the part
+of C1 or C2 that is set aside must hold a charge while it is out of the
+loop. Its plate can be held on VCMI but not on the amplifier's own virtual
+ground, which sits at the offset, so it comes back with an error of (1 -
+1/k) of the offset on each integrator. That error settles through the slow
+poles again, and (h) needs 3.1 mV of sigma.
+
+(g) was built after its own design review (Design Review, section 4). Each
+boosted branch had a boost capacitor of five times its units with its own
+four switches, driven by phases that ``boost`` gated. With ``boost`` low,
+both plates sat on their references. The sequencer held ``boost`` high
+through the reset and for 14 periods after the release, and ``ready`` rose
+with the end of the count, 18.35 cycles after the enable. The boost ended by
+opening switches only, which moves no charge but the switches' own channel
+charge. The transistor figures are given in section 13.
+
+The boost (g) was withdrawn in commit 4296a42, because its sequencer did not
+run reliably. In the clean-clone CI run of commit 36faa2b the boost flop of
+a mismatch sample at tt fell before its count ended, so ``ready`` rose at
+8.35 cycles, and another sample restarted its sequence, so the DC gain row
+was not measured on it.
+The boost had also slowed the wake without mismatch from 5 to 8 or 9 cycles
+and moved the rejection at 4 kHz from 48.55 to 50.3 dB for a reason not
+found. Section 13.3 gives the figures of each run.
 
 The attempts so far are the reset that shorts the first-stage outputs (note
-4, transistors), chopping (note 5, model) and the candidates above (model).
+4, transistors), chopping (note 5, model), the candidates above (model) and
+the boost (g), in transistors and then withdrawn.
 
 8. Simulation Cost and Accuracy
 ===============================
@@ -407,6 +511,155 @@ the fit moved from 0.3 to 0.8 ms, because 0.7 ms is about three time
 constants of the filter and the fit could trade the gain against the
 transient columns. The steps are now 1.1 ms and 0.9 ms long, as in the
 first cut, and the fit starts 0.5 ms after the first step.
+
+8.1 Sequencer RTL in the Analog Benches
+---------------------------------------
+
+A review of commit d4bb88c found that CI's benches took about 306
+CPU-minutes, so CI on a two-core machine would need about 155 minutes
+against its 120-minute limit, and that the transistor sequencer with the
+breakpoint guide that serves its flops is about half the cost of a bench
+whose figures are analog. ``response`` and ``dcgain`` therefore run the
+sequencer's RTL in Icarus through ngspice's ``d_cosim``
+(``benches/sequencer_rtl.inc``, ``channel_rtl``), with the kit's output
+buffers kept as transistors, and without the guide. ``wake``, ``power``,
+``startup`` and the planted fault keep the whole transistor sequencer. The
+RTL is compiled from ``rtl/sequencer.sv`` with the kit's functional cell
+models (``build/sequencer.vvp``, ``flow/sequencer.mk``). Once a circuit holds
+an XSPICE device, ngspice cuts the truncation-error tolerance to 1 for the
+whole circuit, which doubled the time points of the analog core, so the
+include sets ``xtrtol=7``, the default that the other benches use.
+
+The first full run (``response`` at tt, 2.8 ms) printed 23 ``time reversal
+... in Icarus Shim VPI`` errors, so ``signoff`` refused it. ``d_cosim``
+applies an output of the RTL at its time plus the model's ``delay``
+parameter (1 ns by default). When ngspice's accepted step ends more than
+``delay`` after that time, ``d_cosim`` cuts the step back, and if ngspice
+then rejects the shortened step as well, ngspice's time falls behind
+Icarus's, which cannot go back. The outputs come 3 to 5 ns after each clock
+edge (the kit models' unit delays), and in a run with a 20 ns ``delay`` the
+step that spanned them ended up to 14.5 ns after them. The same deck at tt
+gave 23 errors with 1 ns, 17 with 5 ns and none with 20 ns. ``delay`` is set
+to 100 ns, seven times the longest such step seen, so every output of the
+RTL reaches the drivers 100 ns after its clock edge, against about 1 ns with
+the transistor sequencer. That shifts every phase by 100 ns against the
+clock pin and the input. The filter samples a continuous input, so the shift
+moves no figure beyond the scatter below. ``response`` at tt, ss_cold and
+ff_hot and ``dcgain`` on the eight samples at ss_cold and samples 1 and 2 at
+tt then ran without an error (``signoff sim``, outside CI).
+
+The figures below compare the decks at tt (``signoff sim ... response
+--corner tt``, schematic, each a separate run, up to 17 runs sharing the
+machine). The transistor deck is today's ``response`` deck with the
+transistor sequencer and the guide.
+
+.. list-table:: ``response`` at tt, transistor sequencer against RTL
+   :header-rows: 1
+
+   * - Deck
+     - gain_1k (dB)
+     - reject_4k (dB)
+     - dc_gain (dB)
+     - Time points
+   * - transistor sequencer, guide, maximum step 500 ns
+     - -5.8698
+     - 48.356
+     - -0.0104
+     - 53570
+   * - transistor sequencer, guide, maximum step 490 ns
+     - @T490G
+     - @T490R
+     - @T490D
+     - @T490P
+   * - RTL, ``delay`` 20 ns, maximum step 500 ns
+     - -5.8395
+     - 48.458
+     - +0.0018
+     - 28082
+   * - RTL, ``delay`` 100 ns, maximum step 500 ns (chosen)
+     - -5.9028
+     - 48.602
+     - -0.0038
+     - 28329
+   * - RTL, ``delay`` 100 ns, maximum step 490 ns
+     - -5.8579
+     - 48.351
+     - -0.0152
+     - 28530
+
+The chosen deck differs from the transistor deck by 0.033 dB at 1 kHz and
+0.25 dB at 4 kHz, and so misses the 0.02 dB asked for this comparison. The
+same RTL deck moves by 0.045 dB and 0.25 dB when only its maximum step moves
+from 500 to 490 ns, and the transistor deck moved from -5.860 and 48.551 dB
+(clean-clone CI of commit 4296a42) to -5.870 and 48.356 dB with the
+sequencer's wire loads and the clock source's 1 ns delay, neither of which
+acts on the signal path. With the default truncation-error tolerance these
+two figures therefore scatter by about 0.05 dB and 0.25 dB from one time-step
+pattern to the next, more than the comparison's 0.02 dB, and the difference
+between the decks lies within that scatter. Both figures stay far inside
+their limits (-6.5 to -5.5 dB, at least 44 dB) in every run.
+
+The DC gain on mismatch samples cannot be compared sample by sample. The
+fixed-seed draws follow the netlist's devices, so taking the sequencer's 412
+transistors out gives each sample other draws: sample 1 at tt has an output
+offset of +5.0 mV with the transistor sequencer and +19.7 mV with the RTL,
+sample 2 -19.6 mV and -12.4 mV. Their DC gains are -0.0415 and +0.0038 dB
+against -0.0303 and +0.0017 dB, 0.011 and 0.002 dB apart, and every one lies
+within 0.05 dB of 0 dB, inside the limit of 0.3 dB.
+
+8.2 Guide Only While the Clock Runs
+-----------------------------------
+
+The guide of section 2 was a repeating source, so it kept placing sixteen
+breakpoints at each clock edge through the power-down of ``power`` and of
+wake case 2, where the clock is held and no flop switches. In ``power`` at tt the
+0.69 ms with the clock held took 9453 of the run's 15225 time points, more
+than the 0.31 ms in which the channel runs (5772), and in wake case 2 the
+power-down took 13276 of 29540.
+``benches/guide.inc`` is now a subcircuit of eight pulse sources with a
+count of periods, which gives the same sixteen breakpoints a clock edge
+after each edge, and each deck places one guide for each stretch in which
+its clock runs. It also puts no breakpoint at the period start, where the
+repeating source's corner met the stimulus sources' corners at whole
+periods (0.45 ms and 1.45 ms in ``wake``).
+
+.. list-table:: ``wake`` and ``power`` at tt, repeating guide against guides while the clock runs
+   :header-rows: 1
+
+   * - Bench
+     - Figures, repeating guide
+     - Figures, guides while the clock runs
+     - Time points
+   * - ``wake`` cases 1 and 2
+     - 5 and 6 cycles, ready 8.35 and 0.01 cycles after the enable,
+       one restart (below)
+     - 5 and 6 cycles, ready 8.35 and 8.95 cycles, no restart
+     - 29540 and 20117
+   * - ``wake`` case 3
+     - 4 cycles
+     - 4 cycles
+     - 35854 and 35168
+   * - ``power``
+     - 67.193 uA on, 0.0016277 and 0.001684 uA off
+     - 67.193 uA on, 0.0016286 and 0.0016834 uA off
+     - 15225 and 8579
+
+The wake counts are equal. In the run with the repeating guide, the
+integrator reset fell and ``ready`` rose at the enable of case 2
+(1.4511 ms), with the clock held, and the reset rose again 11 ns later, so
+the sequence ran once more and ``ready`` read 0.01 cycles. Section 15 gives
+this and a like event in ``dcgain``.
+
+8.3 A Shorter DC Gain Record
+----------------------------
+
+``dcgain`` is eight runs of 2.45 ms. A record of 1.55 ms with only the +D
+step was tried offline on the RTL records of samples 1 and 2 at tt, by
+fitting them cut at 1.55 ms or 1.35 ms and from 0.15, 0.25 or 0.35 ms on
+(pre-step samples give the offset). The DC gain moved by 0.06 to 1.97 dB
+from the full record's, because with one step the fit trades the gain
+against the free-response columns, as the first version of section 8 did.
+The record stays 2.45 ms.
 
 9. Gain at 1 kHz Above the Ideal
 ================================
@@ -643,4 +896,256 @@ during operation. Its supply-good threshold is 1.57 V at ss_cold without
 mismatch (bench ``startup``), 50 mV below the supply, and mismatch can take
 it to the supply. The post refuses such a run, because it finds two
 integrator releases. The cause was not analysed further, and it is listed in
-``signoff/pending``.
+``signoff/pending``. The supply-good fix of section 14, withdrawn with the
+boost in commit 4296a42, has been restored, and its runs on eight mismatch
+samples at ss_cold are recorded in that section.
+
+13. Wake-Up Boost in Transistors
+================================
+
+The boost (g) of section 7 was built as planned, with 24 pF of boost
+capacitors, 16 boost switches a section, six gated phases from kit nand and
+inverter cells in block ``phasegate`` and a boost count in the sequencer. It
+was taken out of the tree in commit 4296a42 until its sequencer runs
+reliably, for the reasons given in section 13.3.
+
+13.1 Mismatch Samples
+---------------------
+
+The runs on the mismatch samples are given below. Each is a run of the
+schematic at tt with the eight fixed-seed mismatch samples of bench
+``dcgain``, made by ``signoff sim`` unless the row names a clean-clone CI
+run. Adding devices changes the mismatch draw of every sample, so the
+samples are not the same circuits as those of the first cut.
+
+.. list-table:: Wake-up and ready margin on the mismatch samples at tt
+   :header-rows: 1
+
+   * - Run
+     - Wake-up (cycles)
+     - Ready margin (cycles)
+   * - first cut, no boost (clean-clone CI of b670925)
+     - 10, >24, >24, 5, >24, >24, >24, 11
+     - -1, -14.5, -14.5, 4, -14.5, -14.5, -14.5, -2
+   * - boost, first supply-good fix of section 14
+     - 14, 5, 11, 8, 11, 11, 7, reset itself
+     - 5, 14, 8, 11, 8, 8, 12, reset itself
+   * - boost, first cut's bias
+     - 11, reset itself, 11, 12, 13, 10, reset itself, 12
+     - 8, reset itself, 8, 7, 6, 9, reset itself, 7
+   * - final boost design (clean-clone CI of 36faa2b)
+     - 13, 11, 10, 12, 13, >24, reset itself, 10
+     - -1 in sample 3, -14.5 in sample 6, the others not recorded here
+
+In the first two boost runs every measured sample woke within the 20-cycle
+limit, and ``ready`` rose after the output had settled in each of them. The
+samples that reset themselves are the numerical fault of section 2, which
+the wire loads of the sequencer's netlist were added to remove. The final
+design (Johnson counter, the first wire loads of section 2 and the
+supply-good fix of section 14) was run on the same samples by the
+clean-clone CI run of commit 36faa2b, whose faults are given in section
+13.3.
+
+13.2 Response and Wake Without Mismatch
+---------------------------------------
+
+The boost also moved the response with the boost capacitors parked. In the
+clean-clone CI run of commit 36faa2b the gain at 1 kHz was -6.04, -6.05 and
+-6.00 dB at tt, ss_cold and ff_hot, against -5.86, -5.88 and -5.84 dB in
+that of commit b670925, and the rejection at 4 kHz was 50.3 dB at all three
+(48.55 dB at tt before, 48.68 dB in the charge model). Both rows held, but
+the rejection was 1.6 dB above the ideal filter's, which the parked
+capacitors alone should not cause. The cause was not analysed.
+
+Without mismatch the boost made the wake-up slower. Wake case 1 took 8
+cycles at tt, 9 at ss_cold and 7 at ff_hot, against 5, 8 and 5 before, and
+case 2 took 9, 11 and 8 (bench ``wake``, ``signoff sim``, schematic). The
+output common mode stepped by about 26 mV at tt and 43 mV at ss_cold at the
+release and recovered by a factor of about 0.68 a cycle, the refresh ratio
+of the switched-capacitor common-mode feedback, so it took four to six
+cycles to come within 10 mV. The boost capacitors of S21 and S22 load the
+second amplifier's outputs with six times the common-mode charge during the
+first periods, which fits the step. The cause was not analysed further. The
+specification's 20-cycle row held at every corner, but case 2 at ss_cold
+missed the stretch row of 10 cycles, and ``ready`` rose at cycle 19 in every
+wake.
+
+13.3 Withdrawal
+---------------
+
+The boost was withdrawn in commit 4296a42, because its sequencer did not
+run reliably in the clean-clone CI run of commit 36faa2b. The faults of that
+run and the open points of section 13.2 are listed below.
+
+* In sample 3 ``ready`` rose at 8.35 cycles, when the sequence reached its
+  last state, so ``boost_q`` had fallen before the count ended. ``ready``
+  rose one cycle before the output settled (margin -1). The same happened
+  in wake case 2 at ss_cold (``ready`` at 7.95 cycles). Sample 6 did not
+  settle within the 24 cycles of the window. Its ready margin of -14.5
+  cycles is the margin that the first cut, with ``ready`` at 8.35 cycles,
+  gave every sample that had not settled.
+* Sample 7 restarted its sequence during the run, and the post refused it
+  ("expected one integrator release, saw 2"). The DC gain on eight samples,
+  a binding row of the sign-off, was therefore not measured on that sample,
+  and the CI run failed.
+* Without mismatch the wake-up slowed from 5 to 8 or 9 cycles, with a
+  common-mode step of 26 to 43 mV at the release (section 13.2).
+* The rejection at 4 kHz moved from 48.55 to 50.3 dB with the boost
+  capacitors parked, which was not explained (section 13.2).
+
+``boost`` and the counter were not saved in that run, so the cause of the
+early end and of the restart was not found. The kit cells' flops are still
+not reliable in ngspice with the default truncation-error tolerance, and
+``trtol=1``, the first cut's setting, is the first thing to try when the
+boost returns.
+
+The boost woke every measured sample but sample 6 of that CI run within 5 to
+14 cycles in transistors (section 13.1), against more than 24 cycles in five
+of eight samples of the first cut. The supply-good fix of section 14, the
+1 ns clock delay of section 2 and the wire loads of section 2 were taken out
+with the boost, although none of them depends on it. All three have been
+restored, the wire loads with a new estimate.
+
+14. Supply-Good Threshold at ss_cold
+====================================
+
+The drop of ``bias_ok`` in section 12 fits the supply-good threshold. Bench
+``startup`` at ss_cold with eight fixed-seed mismatch samples (``signoff sim
+... startup --corner ss_cold --samples 8``) gave 1.540 to 1.595 V, a sigma of
+19 mV, so six sigma reach 1.68 V, above the lowest supply of 1.62 V. The
+comparator also had no hysteresis beyond about 10 mV, so a supply near the
+threshold could toggle it. The supply-good branch is two diode-connected
+nfets and a string of poly resistors, and the threshold is two gate-source
+voltages plus the string's drop at the trip current. Hand decks of the bias
+block with a 200 us supply ramp up and down (not committed) gave the
+thresholds below.
+
+.. list-table:: Supply-good threshold, rising and falling, 200 us ramp
+   :header-rows: 1
+
+   * - Resistor string
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 12 segments (first cut)
+     - 1.448 / 1.439 V
+     - 1.549 / 1.542 V
+     - 1.361 / 1.350 V
+   * - 9 segments
+     - 1.399 / 1.390 V
+     - 1.510 / 1.503 V
+     - 1.303 / 1.292 V
+   * - 6 segments
+     - 1.350 / 1.342 V
+     - 1.471 / 1.464 V
+     - 1.245 / 1.235 V
+   * - 6 segments, two shorted while ``bias_ok`` is high (first fix)
+     - 1.350 / 1.312 V
+     - 1.471 / 1.440 V
+     - 1.245 / 1.200 V
+   * - 12 segments, pull-down 1.5, and 2.0 while ``bias_ok`` is high (chosen)
+     - 1.346 / 1.271 V
+     - 1.472 / 1.412 V
+     - 1.233 / below 1.2 V
+
+A first fix cut the string to six segments and let ``bias_ok`` short two of
+them. Bench ``startup`` then read 1.475 to 1.521 V over the eight mismatch
+samples at ss_cold, but one of eight ``dcgain`` samples at tt reset itself
+at 0.617 ms, 0.27 us after a clock edge, so through ``bias_ok``. The
+``running`` comparator shares the reference current, which that fix doubled
+at a steady supply and raised by half again once ``bias_ok`` was high. Its
+pull-down then came within reach of its pull-up (its output 84 mV below the
+supply at tt against 32 mV before), and the loop through the short can turn
+``bias_ok`` off again. That fix was withdrawn.
+
+The chosen fix leaves the reference current alone and acts on the
+supply-good comparator only. Its pull-down mirror is 1.5 times the reference
+current, so it trips at two thirds of the former current, and while
+``bias_ok`` is high a switched half adds another 0.5. The hand decks give
+1.346 / 1.271 V at tt and 1.472 / 1.412 V at ss_cold (rising / falling), and
+1.233 V rising at ff_hot, whose falling threshold lies below the ramp's
+1.2 V. Bench ``startup`` reads 1.39, 1.51 and 1.29 V on its 20 us ramp at
+tt, ss_cold and ff_hot, and 1.474 to 1.528 V over the eight mismatch samples
+at ss_cold (sigma 16 mV). The rising threshold is therefore six sigma below
+1.62 V and the falling one 60 mV lower. The ``running`` comparator's output
+is where it was before.
+
+A second cause fits the same runs. The resets came at 1.50, 1.63 and
+1.67 ms, that is 90, 98 and 100 clock periods, and section 2 describes clock
+edges that ngspice crossed in one step at such periods. ``bias_ok`` was not
+saved in those runs, so which cause acted was not found. Both are fixed.
+
+Every figure above comes from runs of the schematic made before commit
+4296a42, which withdrew this fix with the boost although the fix does not
+depend on it. The fix has been restored in the bias block unchanged.
+
+The restored fix was run again (``signoff sim``, schematic, outside CI).
+Bench ``startup`` at ss_cold with the eight mismatch samples read a
+supply-good threshold of 1.474 to 1.528 V (sigma 16 mV) and a bias settling
+of at most 1.19 us, as before the withdrawal. ``dcgain`` on the same eight
+samples at ss_cold, with the sequencer's RTL of section 8.1, counted no
+restart in any sample (``restarts = 0``) over its 2.45 ms at a steady
+1.62 V, with DC gains of -0.026 to +0.090 dB. The RTL takes ``bias_ok``
+from the transistor bias block through a threshold at half the supply, so a
+drop of ``bias_ok`` would have rerun the sequence there as in the
+transistor sequencer.
+
+15. Sequence Restarts in the Running Channel
+============================================
+
+A review of commit d4bb88c ran the channel at ss_cold with a 1 V
+peak-to-peak differential tone at 200 Hz from the start. The integrator
+reset rose again at 1.125 and 4.458 ms of 7.2 ms, with ``en`` and
+``bias_ok`` steady, so the wake sequence ran twice more, and the last 5 ms,
+from which distortion is read, held a restart. The same tone at ff, 1.98 V,
+27 C restarted four times in 11 ms. A rerun that saved the sequencer's nodes
+showed ``state[3]`` step from 0 to 1.49 V within one 0.9 ns time step,
+205 ns after a clock edge, with the clock high and the reset line steady: the
+register left READY for an unused code, and the default branch restarts the
+sequence. That is ngspice settling a latch into its other state, because the
+flops' nodes carried only the devices' own capacitance. The same window ran
+clean with ``trtol=1`` and ``reltol=1e-4``, with ``method=gear``, and with
+5 fF on each of the sequencer's 42 nets.
+
+The netlist generator now puts an estimated wire load on every net of the
+sequencer (section 2 gives the estimate), and the review's 7.2 ms at ss_cold
+ran without a restart with 5 fF a net. The guide stays: with the wire loads
+and no guide the review lost clock edges and released the integrators 14
+cycles late.
+
+Every channel bench now counts the restarts, the rises of ``int_rst`` after
+the first release with ``en`` high, prints the count first, and holds it at
+zero by an own row (``restarts_response``, ``restarts_dcgain``,
+``restarts_wake``, ``restarts_power``). The first count read ``en`` at the
+instant of the rise, and counted the power-downs of ``power`` and of wake
+case 2 as restarts: the sequencer's gate switches while the pin still reads
+above half the supply (0.35 us before it in ``power`` at tt). ``en`` is now
+read 5 us after the rise, after the benches' 2 us ramp, and a test holds
+that case.
+
+Two restarts of another kind were found while checking the decks of
+section 8, both at a release of the reset with no clock edge near. In wake
+case 2 at tt with the repeating guide, the reset fell and ``ready`` rose at
+the enable, and the reset rose again 11 ns later. In ``dcgain`` with the
+transistor sequencer, sample 2 at tt, the reset fell at the enable and the
+sequence ran once more (a rerun of 0.12 ms with the guides of section 8.2
+showed ``state_1`` rise to 0.97 V at 61.12 us and stay there until the next
+clock edge). In that rerun ``bias_ok`` went from 0.008 to 1.35 V in one
+7 ns step, and ``bias_ok`` and the flops' reset line then alternated by
+0.05 and 0.13 V from step to step, the trapezoidal rule's ringing of note 2.
+The net from the bias block to the sequencer had no wire load. With an
+estimated 30 fF on it the same rerun released cleanly in both samples. The
+channel's nets between blocks then got estimated wire loads
+(``spice/channel.spice``): 30 fF from the bias block and to the phase
+generator, 60 fF for the control lines and phases that run along both
+sections. With all of them the rerun failed again in both samples
+(``state_2`` rose at 61.09 us in sample 1, and ``state_0`` to ``state_2`` at
+61.15 us in sample 2), so the load had only moved the time steps. The
+ringing itself was then damped: with ``xmu`` at 0.45 or 0.40 (0.5 is the
+pure trapezoidal rule, 0 backward Euler) both samples released cleanly, the
+reset line settled within four steps, and the runs took the same number of
+time points (1960 to 2004 against 1983 to 1998). ``benches/guide.inc``, which
+every bench with the transistor sequencer includes, sets ``xmu=0.4``. The
+benches with the sequencer's RTL have no flop solved as transistors and keep
+the trapezoidal rule. The wire loads between blocks stay, as the
+specification asks for estimated wire loads on schematics.

@@ -222,3 +222,122 @@ switches on its inputs and outputs. Its figures are given below.
 
 The offset fix of L1 has not been built, so the review of a changed plan
 that a new circuit would need has not been held yet.
+
+4. Review of the Wake-Up Boost
+==============================
+
+The wake-up boost (Design Notes section 7) changes the sections, the
+sequencer and the clocking, so the specification and the changed part of
+the plan were given to a reviewer who had no part in the design, before
+any transistor run.
+
+The boost was withdrawn in commit 4296a42, because its sequencer did not run
+reliably in the clean-clone CI run of commit 36faa2b (Design Notes section
+13.3), and it returns in later work. The findings are listed below with
+their fixes and covering runs, which were taken out with the boost and apply
+again when it returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - When ``boost`` falls on a rising clock edge, at the end of the last
+       boosted ph2, the parking phases come from one gate and the boost
+       phases from two. For one inverter delay (0.1 to 0.2 ns at ss_cold)
+       the S21 and S22 boost capacitors then connect both to the second
+       integrator's output and to VCMO, and every boost top plate both to
+       its summing node and to VCMI. The charge moved is below 0.1 mV on
+       the first integrator, but the order of the switches is wrong.
+     - Low
+     - The ``boost`` pin is taken from a flop on the falling clock edge,
+       half a period after the count ends, in ph1. Then every boost top
+       plate already sits on VCMI and the S21 and S22 boost bottom plates
+       on VCMO, so only the S01 and I12 boost bottom plates move, and
+       without a path to a summing node.
+     - Icarus testbench of the sequencer (``boost`` checked in every
+       half cycle); bench ``wake``. Both checks of ``boost`` were
+       withdrawn with it.
+   * - B2
+     - The change adds about 410 devices to about 1200 in the channel
+       (boost switches, gated phases, a larger sequencer), so every
+       channel run costs about a third more CPU time.
+     - Low
+     - None in the circuit. The cost of each bench is measured in the
+       clean-clone run and given in the README.
+     - README section 5. It now gives the cost of commit 4296a42,
+       without the boost.
+
+The reviewer also worked the following cases through without a fault. The
+charge model reproduces the chosen figures (all of 400 draws within 5 mV by
+period 13 at each corner's sigma, 8.69 mV of sigma for 99 %, and a shorter
+boost of 13 or 12 periods still needs 7.7 or 6.4 mV). The counter starts one
+edge after the release, ``ready`` has a single changing input, and a drop of
+``en`` or ``bias_ok`` during the boost restarts the count. The boost switches
+are the existing switches at the same nodes, with an RC of at most 75 ns. The
+per-cycle charge injection of the boost switches adds about 0.2 mV on the
+first integrator over the whole boost. A ``loop`` copy with the boosted loads
+gave at least 70 degrees of phase margin at ss_cold and ff_hot. In
+power-down every boost capacitor sits at 0 V, and the added kit cells leak
+less than 0.16 uA at 100 C.
+
+5. Review of Commit d4bb88c
+===========================
+
+A review of commit d4bb88c found four things that held later work back.
+Each is listed below with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Commit 4296a42 withdrew the supply-good fix of commit 36faa2b with the
+       boost, although it stands alone, so 3 of 8 mismatch samples at
+       ss_cold dropped ``bias_ok`` at a steady 1.62 V and reran the wake
+       sequence. The notes of the boost, the lost clock edges, the Johnson
+       counter and the supply-good threshold went with it.
+     - Serious
+     - The fix is back in ``spice/bias.spice`` unchanged, and the notes are
+       back in Design Notes sections 2, 7, 13 and 14, with the withdrawal
+       and its reasons.
+     - ``startup`` on eight samples at ss_cold: 1.474 to 1.528 V. ``dcgain``
+       on eight samples at ss_cold: no restart (Design Notes section 14).
+       Row ``restarts_dcgain`` in CI at tt.
+   * - C2
+     - CI's benches took about 306 CPU-minutes, so CI on a two-core machine
+       would need about 155 minutes against its 120-minute limit.
+     - Serious
+     - ``response`` and ``dcgain`` run the sequencer's RTL through
+       ``d_cosim`` with the kit's output buffers, and the guide covers only
+       the stretches in which the clock runs (Design Notes sections 8.1 and
+       8.2). A shorter ``dcgain`` record was tried and rejected (8.3).
+     - README section 5, from the clean-clone CI run pinned to two cores.
+   * - C3
+     - ``response`` at ff, 1.98 V, -40 C did not finish within its
+       90-minute time-out, so that crossing has no gain at 1 kHz.
+     - Moderate
+     - The outside runs get four times CI's time-outs, and the crossing was
+       run to its end.
+     - Design Notes section 11. @C3
+   * - C4
+     - With a full-scale 200 Hz tone the running channel reran the wake
+       sequence at ss_cold and at ff, 1.98 V, 27 C, because ngspice settled
+       a flop of the sequencer into its other state.
+     - Serious
+     - Estimated wire loads on every net of the sequencer, written by the
+       netlist generator, and a restart count with an own row in every
+       channel bench (Design Notes section 15).
+     - ``make tone-long`` at four corners and ``make tone-reference``
+       (Design Notes section 15); rows ``restarts_response``,
+       ``restarts_dcgain``, ``restarts_wake`` and ``restarts_power`` in CI.

@@ -83,6 +83,8 @@ the design notes:
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
 | `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
+| `make tone-long` | the channel with a full-scale 200 Hz tone at tt, ss_cold, ff_hot and ff, 1.98 V, 27 C, for `RECORD` (7 ms by default); prints the sequence restarts and the distortion of each period |
+| `make tone-reference` | the same tone at ss_cold with `trtol=1` and `reltol=1e-4`, the reference that the default settings are checked against |
 
 `JOBS` sets how many simulations run at once (4 by default), each on one
 thread.
