@@ -16,9 +16,10 @@
 * on their nodes after a fast edge, from step to step. On the reset line of
 * the flops, after the fast edge of bias_ok, that ringing left flops of the
 * sequencer in the wrong state at the release of the reset, with no clock
-* edge near. xmu=0.4 (0.5 is the pure trapezoidal rule and 0 backward
-* Euler) damps it.
-.options xmu=0.4
+* edge near. xmu below 0.5 (0.5 is the pure trapezoidal rule and 0 backward
+* Euler) damps it: 0.4 still let state_3 drop for one step in wake case 1
+* at tt, 0.3 and 0.25 did not (Design Notes section 15).
+.options xmu=0.25
 
 .subckt guide start=0 periods=1e6
 .param gs={(clk_edge+3n)/16}

@@ -1149,3 +1149,74 @@ every bench with the transistor sequencer includes, sets ``xmu=0.4``. The
 benches with the sequencer's RTL have no flop solved as transistors and keep
 the trapezoidal rule. The wire loads between blocks stay, as the
 specification asks for estimated wire loads on schematics.
+
+With ``xmu`` at 0.4 and every wire load in place, ``wake`` at tt still
+counted one restart in case 12 (``signoff sim signoff/lowpass.toml wake
+--corner tt --at case=12``, transistor sequencer, schematic). A rerun that
+saved the sequencer's nodes showed it at the first enable: ``bias_ok`` rose
+from 0.16 to 1.29 V in one 9 ns step at 61.09 us, the flops' reset line
+then rang by +-0.03 V from step to step, and at 61.104 us ``state_3``, and
+with it ``int_rst``, read 0.021 V for one 3.6 ns step before it came back to
+1.67 V and rang about 1.8 V. The register stood in its reset code before and
+after, and the sequence ran on to its release at 133.34 us as it should, but
+the dip counted as a release and its end as a restart. With the clock low a
+flop whose set is let go holds its state, so the dip is the simulator's and
+not the circuit's. It stays hidden from the step control because the
+truncation-error test on a charge adds ``chgtol`` (1e-14 C by default),
+which is more than the whole charge of a flop's node of a few femtofarads.
+
+Three remedies were tried on the first 0.15 ms of the same deck, one run
+each, all at the same deck otherwise:
+
+.. list-table:: ``state_3`` at the first release of the reset, wake case 12
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Maximum step
+     - Time points in 0.15 ms
+     - ``state_3`` dips
+   * - ``xmu=0.4`` (as before)
+     - tt
+     - 500 ns
+     - 2435
+     - yes, one step at 0.021 V
+   * - ``xmu=0.4``, ``chgtol=1e-16``
+     - tt
+     - 500 ns
+     - 3538
+     - no
+   * - ``xmu=0.3``
+     - tt
+     - 500 ns
+     - 2466
+     - no
+   * - ``xmu=0.25``
+     - tt
+     - 490, 500 and 510 ns
+     - 2498, 2487, 2473
+     - no
+   * - ``xmu=0.25``
+     - ss_cold, ff_hot
+     - 500 ns
+     - 2593, 2389
+     - no
+   * - ``xmu=0.4``
+     - ss_cold
+     - 500 ns
+     - 2580
+     - no
+
+The smaller ``chgtol`` lets the step control see the flops, which is the
+cause, but costs 45 % more time points, about 30 CPU-minutes more in CI's
+``wake`` alone. ``xmu=0.25`` damps the reset line's ringing within three
+steps (+-0.015 V after the edge against +-0.03 V for five steps at 0.4), and
+the steps then grow at once, so it costs 2 % more points. It held at three
+maximum steps and three corners, and ``benches/guide.inc`` now sets it. It
+damps every node of the benches that include the guide (``wake``,
+``power``, the planted fault and the long tone records), which adds
+numerical loss to the amplifiers' settling; those benches read wake counts,
+supply currents and restart counts, and the long tone records are checked
+against a run at reference accuracy with the same setting (section 8).
+The full figures of these benches with ``xmu=0.25`` come from the
+clean-clone CI run named in the README, section 5.
