@@ -550,8 +550,11 @@ tt then ran without an error (``signoff sim``, outside CI).
 
 The figures below compare the decks at tt (``signoff sim ... response
 --corner tt``, schematic, each a separate run, up to 17 runs sharing the
-machine). The transistor deck is today's ``response`` deck with the
-transistor sequencer and the guide.
+machine). The transistor deck is the ``response`` deck of commit 1a155b8
+with the transistor sequencer and the guide. These runs came before the
+wire loads between blocks and before ``xmu`` was lowered (section 15); the
+transistor deck was not run again at a 490 ns maximum step, so the scatter
+below is read from the RTL deck and from CI's transistor figures.
 
 .. list-table:: ``response`` at tt, transistor sequencer against RTL
    :header-rows: 1
@@ -566,11 +569,6 @@ transistor sequencer and the guide.
      - 48.356
      - -0.0104
      - 53570
-   * - transistor sequencer, guide, maximum step 490 ns
-     - @T490G
-     - @T490R
-     - @T490D
-     - @T490P
    * - RTL, ``delay`` 20 ns, maximum step 500 ns
      - -5.8395
      - 48.458
@@ -747,13 +745,13 @@ says otherwise.
    * - Gain at 1 kHz (dB)
      - -5.878
      - -5.825
-     - not measured
+     - -5.763 (a)
      - -5.690
      - -5.873
    * - Rejection at 4 kHz (dB)
      - 48.52
      - 48.21
-     - not measured
+     - 48.55 (a)
      - 46.42
      - 48.55
    * - Wake-up, cases 1 and 2 (cycles)
@@ -799,11 +797,20 @@ says otherwise.
      - 1.00
      - 1.16
 
-Every measured row holds at every crossing. The ``response`` run at ff,
-1.98 V and -40 C had not finished after 90 minutes, the bench's time-out,
-while the same bench took about 25 minutes at the other crossings, so the
-gain at 1 kHz there is not measured and stays listed in ``signoff/pending``.
-The ``wake`` run at that crossing finished, so the channel works there. The
+Every row holds at every crossing. The ``response`` run at ff, 1.98 V and
+-40 C had not finished after 90 minutes, the bench's time-out, while the
+same bench took about 25 minutes at the other crossings. A review found 415
+time points a clock period there against 288 at tt, just after each clock
+edge and after ph1 falls, where that corner's amplifiers and phases switch
+fastest. (a) It was then run alone to its end on the ``response`` deck of
+commit 1a155b8, with the sequencer's RTL (section 8.1), once the outside
+runs had four times CI's time-outs: ``signoff sim build/outside.toml
+response --corner ff_1v98_cold --samples 0``, schematic, 52 minutes on one
+core with seven other runs on the machine. It gave -5.763 dB at 1 kHz,
+48.55 dB at 4 kHz, a DC gain of +0.011 dB and no restart. The other
+columns of the two ``response`` rows come from the transistor sequencer's
+deck of the earlier run, whose figures at tt lie within 0.05 dB of the RTL
+deck's (section 8.1). The
 slow supply ramp at ss, 1.62 V and 85 C settles 16 cycles after the end of
 the ramp, against 4 at ss_cold, which is the least margin to the 20-cycle
 limit found. Low passives at ss move the gain at 1 kHz to -5.69 dB, within

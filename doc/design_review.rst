@@ -329,15 +329,19 @@ Each is listed below with its fix and the run that covers it.
      - Moderate
      - The outside runs get four times CI's time-outs, and the crossing was
        run to its end.
-     - Design Notes section 11. @C3
+     - Design Notes section 11: ``signoff sim build/outside.toml response
+       --corner ff_1v98_cold``, RTL deck, 52 minutes, -5.763 dB at 1 kHz,
+       48.55 dB at 4 kHz.
    * - C4
      - With a full-scale 200 Hz tone the running channel reran the wake
        sequence at ss_cold and at ff, 1.98 V, 27 C, because ngspice settled
        a flop of the sequencer into its other state.
      - Serious
      - Estimated wire loads on every net of the sequencer, written by the
-       netlist generator, and a restart count with an own row in every
-       channel bench (Design Notes section 15).
+       netlist generator, wire loads on the nets between blocks, ``xmu``
+       at 0.25 in the benches that run the transistor sequencer, and a
+       restart count with an own row in every channel bench (Design Notes
+       section 15).
      - ``make tone-long`` at four corners and ``make tone-reference``
        (Design Notes section 15); rows ``restarts_response``,
        ``restarts_dcgain``, ``restarts_wake`` and ``restarts_power`` in CI.
