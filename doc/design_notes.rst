@@ -657,7 +657,27 @@ fitting them cut at 1.55 ms or 1.35 ms and from 0.15, 0.25 or 0.35 ms on
 (pre-step samples give the offset). The DC gain moved by 0.06 to 1.97 dB
 from the full record's, because with one step the fit trades the gain
 against the free-response columns, as the first version of section 8 did.
-The record stays 2.45 ms.
+
+The two steps were then kept and only the tail after the -D step cut, on the
+records of samples 1 to 3 at tt from the clean-clone CI run of commit
+39a9298 (offline, ``hogback.post.dcgain`` on the record cut at 2.2, 2.0,
+1.9, 1.8 or 1.7 ms, fitted from 0.95, 0.7 or 0.5 ms). At 2.2 ms the DC gain
+moved by up to 0.14 dB from the full record's, at 2.0 ms by up to 1.74 dB,
+and shorter records moved it further. Even the full record gives -0.025 to
++0.017 dB on these samples as the start of the fit moves from 0.95 to
+0.5 ms, so the fit needs the whole tail after the -D step to part the gain
+from the offset and the slow free responses. The record stays 2.45 ms.
+
+8.4 The KLU Solver
+------------------
+
+ngspice here is built with the KLU sparse solver, but uses Sparse 1.3 by
+default. The first 0.3 ms of CI's ``response`` deck at tt (RTL, 2893 time
+points) took 102 s of CPU with Sparse 1.3; with ``.options klu`` the same
+deck had used 215 s and not yet finished when it was stopped (``ngspice
+-b`` on the run folder's deck, both runs on one core). Most of a time
+point's cost is the evaluation of the about 850 transistors, not the solve, and
+KLU was not taken.
 
 9. Gain at 1 kHz Above the Ideal
 ================================
