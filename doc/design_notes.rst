@@ -676,7 +676,7 @@ default. The first 0.3 ms of CI's ``response`` deck at tt (RTL, 2893 time
 points) took 102 s of CPU with Sparse 1.3; with ``.options klu`` the same
 deck had used 215 s and not yet finished when it was stopped (``ngspice
 -b`` on the run folder's deck, both runs on one core). Most of a time
-point's cost is the evaluation of the about 850 transistors, not the solve, and
+point's cost is the evaluation of about 850 transistors, not the solve, and
 KLU was not taken.
 
 9. Gain at 1 kHz Above the Ideal
