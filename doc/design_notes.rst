@@ -1247,3 +1247,48 @@ supply currents and restart counts, and the long tone records are checked
 against a run at reference accuracy with the same setting (section 8).
 The full figures of these benches with ``xmu=0.25`` come from the
 clean-clone CI run named in the README, section 5.
+
+The long tone records (``make tone-long``, commit 39a9298, transistor
+sequencer with the wire loads, the guide and ``xmu=0.25``, schematic,
+``signoff sim build/outside.toml tone ... --at record=7m``, four runs at
+once, 84 to 94 minutes each) ran a 1 V peak-to-peak differential tone at
+200 Hz from the start for 7 ms. None of them restarted the sequence. The
+distortion is fitted over one 5 ms period of the tone, nine harmonics, to
+the ph1 reads; the last period ends at the record's last read, about 2 to
+7 ms. The window that ends at 6 ms starts 0.9 ms after the release and
+still holds the start-up transient of the tone, so it reads about -49 dB at
+every corner and is not a distortion figure.
+
+.. list-table:: Full-scale 200 Hz tone, 7 ms, transistor sequencer
+   :header-rows: 1
+
+   * - Corner
+     - Restarts
+     - THD, last period (dB)
+     - Fundamental (mV)
+     - Third harmonic (uV)
+   * - tt
+     - 0
+     - -79.74
+     - 499.62
+     - 43.3
+   * - ss_cold
+     - 0
+     - -79.68
+     - 499.43
+     - 25.9
+   * - ff_hot
+     - 0
+     - -62.04
+     - 499.52
+     - 294.4
+   * - ff, 1.98 V, 27 C
+     - 0
+     - -80.67
+     - 499.74
+     - 33.3
+
+At ff_hot the third harmonic is seven to eleven times that of the other
+corners, and the specification's distortion limit of -60 dB is met there by
+2 dB only; the issue on distortion at ff_hot takes it up. These are the
+transistor figures that the model's distortion is later compared with.
