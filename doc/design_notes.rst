@@ -1289,6 +1289,7 @@ every corner and is not a distortion figure.
      - 33.3
 
 At ff_hot the third harmonic is seven to eleven times that of the other
-corners, and the specification's distortion limit of -60 dB is met there by
-2 dB only; the issue on distortion at ff_hot takes it up. These are the
+corners, and the transistors there sit only 2 dB inside the -60 dB limit
+of the specification's distortion row (a row judged on the model); the issue
+on distortion at ff_hot takes it up. These are the
 transistor figures that the model's distortion is later compared with.
