@@ -322,7 +322,11 @@ Each is listed below with its fix and the run that covers it.
        ``d_cosim`` with the kit's output buffers, and the guide covers only
        the stretches in which the clock runs (Design Notes sections 8.1 and
        8.2). A shorter ``dcgain`` record was tried and rejected (8.3).
-     - README section 5, from the clean-clone CI run pinned to two cores.
+     - README section 5, from the clean-clone CI run of commit 39a9298
+       pinned to two cores: 8240 s and about 261 CPU-minutes, so the
+       targets of 100 minutes and 150 CPU-minutes are missed, and the
+       120-minute limit of a two-core machine too (``ci_time`` in
+       ``signoff/pending``).
    * - C3
      - ``response`` at ff, 1.98 V, -40 C did not finish within its
        90-minute time-out, so that crossing has no gain at 1 kHz.

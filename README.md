@@ -32,8 +32,8 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit b670925, and again of
-4296a42 with the same figures, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit 39a9298 pinned to two
+cores, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -41,29 +41,37 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.88 dB | -5.84 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.55 dB | not judged | not judged | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.007 to +0.023 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 5 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 3 cycles | 1 / 4 cycles | 4 / 4 cycles | `wake` |
-| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 7 of 8 samples below (not met) | not run | not run | `dcgain` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.84 dB | -5.90 dB | -5.82 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.59 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.018 to +0.038 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 5 / 9 cycles | 5 / 6 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 12 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 4 / 0 cycles | 4 / 4 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -3 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
-| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.18 us | 0.96 us | `startup` |
+| Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
 | Supply current, enabled | at most 80 uA, tt | 67.2 uA | not judged | not judged | `power` |
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
+| Sequence restarts (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 8 / 6 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 5 / 9 cycles | 5 / 6 cycles | `wake` |
 
-The output offset over the eight mismatch samples is -25.1 to +26.1 mV at tt
-(same run). The crossings of the supply, temperature and passive ranges, and
-the mismatch samples at ss_cold and ff_hot, were run outside CI and are in
-the design notes (sections 11 and 12).
+The output offset over the eight mismatch samples is -24.8 to +33.3 mV at tt
+(same run). Against the clean-clone run of 4296a42, wake case 2 at ss_cold
+moved from 6 cycles with a ready margin of 4 to 9 cycles with a margin of 0,
+and case 1 there from 8 to 5 cycles:
+the integrators are released and `ready` rises one clock period earlier
+after the enable than at tt, which Design Notes section 15 follows up. A
+full-scale 200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot
+and ff, 1.98 V, 27 C (`make tone-long`, Design Notes section 15). The
+crossings of the supply, temperature and passive ranges, and the mismatch
+samples at ss_cold and ff_hot, were run outside CI and are in the design
+notes (sections 11 and 12).
 
 ## 3. Set-Up
 
@@ -113,27 +121,33 @@ The repository is laid out as follows.
 
 ## 5. Simulation Cost
 
-Every channel bench runs with ngspice's default truncation-error tolerance,
-a 500 ns maximum step and a breakpoint guide at each clock edge (Design
-Notes, sections 2 and 8). The table gives each bench of the clean-clone run
-of commit 4296a42 (`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core
-machine, with nothing else running): its simulated time, its runs and the
-minutes of those runs, taken from each run folder's first and last file.
-Each run is one ngspice process on one thread, so its minutes are close to
-its CPU-minutes.
+`response` and `dcgain` run the sequencer's RTL in Icarus through ngspice's
+`d_cosim`, with the kit's output buffers as transistors; `wake`, `power`,
+`startup` and the planted fault run the whole transistor sequencer with a
+breakpoint guide at each clock edge while the clock runs, and `xmu=0.25`
+(Design Notes, sections 2, 8 and 15). Every channel bench runs with ngspice's
+default truncation-error tolerance and a 500 ns maximum step. The table gives
+each bench of the clean-clone run of commit 39a9298 pinned to two cores
+(`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this 8-core
+machine, with other simulations on the other six cores): its
+simulated time, its runs and the minutes of those runs, from each run's deck
+to the last file of its folder. Each run is one ngspice process on one
+thread, and two ran at a time, so its minutes are its CPU-minutes.
 
 | Bench | Simulated time a run | Runs | Minutes, all runs | Minutes a run |
 |---|---|---|---|---|
-| `response` | 2.8 ms | 3 | 65.2 | 20.5 to 24.1 |
-| `dcgain` | 2.45 ms | 8 | 155.4 | 18.1 to 20.8 |
-| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 68.8 | 10.1 to 12.8 |
-| `power` | 1.0 ms | 3 | 16.8 | 5.5 to 5.8 |
-| `loop` | AC | 3 | 0.4 | 0.1 to 0.2 |
-| `startup` | 0.1 ms | 3 | 0.2 | 0.1 |
-| planted fault (`startup`) | 0.1 ms | one a corner | 5 s in all | |
+| `response` (RTL sequencer) | 2.8 ms | 3 | 49.4 | 14.5 to 19.2 |
+| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 100.3 | 11.0 to 13.4 |
+| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 94.6 | 10.5 to 13.3 (cases 1, 2), 18.9 to 20.1 (case 3) |
+| `power` | 1.0 ms | 3 | 16.1 | 5.1 to 5.8 |
+| `loop` | AC | 3 | 0.5 | 0.1 to 0.2 |
+| `startup` | 0.1 ms | 3 | 0.3 | 0.1 |
+| planted fault (`startup`) | 0.1 ms | one a corner | 8 s in all | |
 
-The benches took about 306 CPU-minutes in all, against a target of 200, and
-`.ci/run` took 2591 s (43 minutes), against the specification's 30-minute
-aim. The first cut took 4509 s with `trtol=1`. On a machine with two cores
-the benches alone would take about two and a half hours, over CI's
-120-minute limit.
+The benches took about 261 CPU-minutes in all, against a target of 150, and
+`.ci/run` took 8240 s (137 minutes) on two cores, against the target of 100
+minutes and over the 120-minute limit of a two-core machine, so CI does not
+yet land there (`ci_time` in `signoff/pending`). The clean-clone run of
+4296a42 took 306 CPU-minutes: the RTL sequencer cut `response` and `dcgain`
+from 221 to 150 minutes, while `wake` rose from 69 to 95 minutes, most of it
+in case 3 (about 12 to 20 minutes a run), for a reason not yet analysed.
