@@ -1293,3 +1293,23 @@ corners, and the transistors there sit only 2 dB inside the -60 dB limit
 of the specification's distortion row (a row judged on the model); the issue
 on distortion at ff_hot takes it up. These are the
 transistor figures that the model's distortion is later compared with.
+
+The same tone at ss_cold was run at reference accuracy, ``trtol=1`` and
+``reltol=1e-4`` with the same guide and ``xmu`` (``make tone-reference
+RECORD=2m``, commit 39a9298, schematic, 106 minutes for 2 ms with 165668
+time points against 39573 for the same 2 ms of the default run). Its post
+failed as it must, because 2 ms hold no whole period of the tone after the
+wake-up, so the two records were compared offline on their ph1 reads. Neither
+restarted the sequence, and both released the integrators at 100.0 us. The
+reads differ by at most 0.15 mV up to 0.5 ms, 0.77 mV from 0.5 to 1 ms and
+1.99 mV (1.68 mV rms) from 1 to 2 ms, where the output stands at 0.28 to
+0.5 V, so about 0.4 % of the output. A fit of that difference over 1 to 2 ms
+to the default output, its slope and a constant leaves 22 uV rms, but one
+fifth of a period cannot part a gain error from a time shift and an offset,
+so its parts are not given. The reference covers 2 of the 7 ms, because a
+7 ms record at that accuracy would take about six hours of one core; the
+harmonics were therefore not compared, and the distortion figures above
+carry that difference of settings unchecked. This is larger than the 25 uV
+that the review found over 0.3 ms with the guide removed, and the next
+issue, on distortion at ff_hot, takes it up with a record long enough for
+one period.
