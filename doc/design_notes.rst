@@ -1313,3 +1313,59 @@ carry that difference of settings unchecked. This is larger than the 25 uV
 that the review found over 0.3 ms with the guide removed, and the next
 issue, on distortion at ff_hot, takes it up with a record long enough for
 one period.
+
+In the clean-clone CI run of commit 39a9298, wake case 2 at ss_cold took 9
+cycles with a ready margin of 0, against 6 cycles and 4 in the run of
+4296a42, and both the release of the integrators and ``ready`` came one
+clock period earlier after the enable than at tt. A rerun of the same deck
+that saved the sequencer's nodes (``signoff sim signoff/lowpass.toml wake
+--corner ss_cold --at case=12``, one run a setting, schematic) showed why: at
+the release of the reset at 1.4513 ms, with no clock edge near, ``state_0``
+and ``state_1`` rose with ``bias_ok`` and the reset line, so the register
+left its reset code for the code of the next state without a clock edge and
+skipped one state of the sequence. It is the same fault as the dip at tt
+above, in another flop, and it is no restart, so the restart count does not
+see it.
+
+.. list-table:: Wake case 2 at ss_cold against ``xmu``
+   :header-rows: 1
+
+   * - Setting
+     - Register at the release
+     - ``int_rst`` falls (ms)
+     - Ready (cycles)
+     - Wake-up (cycles)
+     - Ready margin (cycles)
+     - Time points
+   * - ``xmu=0.25`` (CI's deck)
+     - jumps a state
+     - 1.5167
+     - 7.95
+     - 9
+     - 0
+     - 20981
+   * - ``xmu=0.4``
+     - holds
+     - 1.5333
+     - 8.95
+     - 6
+     - 4
+     - 20466
+   * - ``xmu=0.5``
+     - holds
+     - 1.5333
+     - 8.95
+     - 9
+     - 1
+     - 20507
+
+``xmu`` thus moves the fault from flop to flop and from corner to corner
+rather than removing it: 0.4 dips at tt in case 1, 0.25 jumps a state at
+ss_cold in case 2. The pure trapezoidal rule holds the register here, yet
+wakes in 9 cycles against 6 with 0.4, so the count of case 2 at ss_cold also
+moves with the integration's damping, which is not analysed. The attempts on
+this release are three: the wire load on ``bias_ok`` and the nets between
+blocks, ``xmu=0.4``, and ``xmu=0.25``. The cause stays that the
+truncation-error test does not see a flop's node of a few femtofarads
+(``chgtol`` above). ``reset_release`` in ``signoff/pending`` keeps it open,
+and the figures of case 2 at ss_cold in the README carry it.
