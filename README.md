@@ -66,7 +66,10 @@ The output offset over the eight mismatch samples is -24.8 to +33.3 mV at tt
 moved from 6 cycles with a ready margin of 4 to 9 cycles with a margin of 0,
 and case 1 there from 8 to 5 cycles:
 the integrators are released and `ready` rises one clock period earlier
-after the enable than at tt, which Design Notes section 15 follows up. A
+after the enable than at tt, because ngspice let the sequencer's register
+skip a state at the release of its reset (`reset_release` in
+`signoff/pending`, Design Notes section 15), so those two figures of case 2
+at ss_cold are not the circuit's. A
 full-scale 200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot
 and ff, 1.98 V, 27 C (`make tone-long`, Design Notes section 15). The
 crossings of the supply, temperature and passive ranges, and the mismatch
