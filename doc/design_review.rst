@@ -348,4 +348,8 @@ Each is listed below with its fix and the run that covers it.
        section 15).
      - ``make tone-long`` at four corners and ``make tone-reference``
        (Design Notes section 15); rows ``restarts_response``,
-       ``restarts_dcgain``, ``restarts_wake`` and ``restarts_power`` in CI.
+       ``restarts_dcgain``, ``restarts_wake`` and ``restarts_power`` in CI,
+       0 in every run of commit 39a9298. Still open: at a release of the
+       reset with no clock edge near, the register skipped a state in wake
+       case 2 at ss_cold in that run (``reset_release`` in
+       ``signoff/pending``).
