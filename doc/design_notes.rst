@@ -679,6 +679,21 @@ deck had used 215 s and not yet finished when it was stopped (``ngspice
 point's cost is the evaluation of about 850 transistors, not the solve, and
 KLU was not taken.
 
+8.5 Cost in CI
+--------------
+
+The clean-clone CI run of commit 39a9298, pinned to two cores, took 8240 s,
+and its benches about 261 CPU-minutes (README section 5), against 306 for
+4296a42. ``response`` and ``dcgain`` fell from 221 to 150 CPU-minutes with
+the RTL sequencer, about a third, not the half that the review's 0.3 ms
+window suggested, because the analog core's points remain: 2893 points in
+the first 0.3 ms at tt (about 160 a clock period) at about 35 ms each.
+``wake`` rose from 69 to 95 CPU-minutes, 19 to 20 minutes for each run of
+case 3 against at most 12.8 before, and that rise is not yet analysed. Both
+targets, 150 CPU-minutes and 100 minutes on two cores, are missed, and so is
+the 120-minute limit of a two-core machine (``ci_time`` in
+``signoff/pending``).
+
 9. Gain at 1 kHz Above the Ideal
 ================================
 
