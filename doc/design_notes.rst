@@ -1384,3 +1384,15 @@ blocks, ``xmu=0.4``, and ``xmu=0.25``. The cause stays that the
 truncation-error test does not see a flop's node of a few femtofarads
 (``chgtol`` above). ``reset_release`` in ``signoff/pending`` keeps it open,
 and the figures of case 2 at ss_cold in the README carry it.
+
+The cause itself was then tried on the same two windows, outside CI and not
+yet taken into the benches: with ``chgtol=1e-16`` the truncation-error test
+sees the flops' charge. Case 1 at tt (first 0.15 ms, ``xmu=0.25``) released
+cleanly in 3595 time points against 2487 without it, and case 2 at ss_cold
+(first 1.6 ms) held the register at the release with ``xmu`` at 0.25, 0.4
+and 0.5 alike, in 22800, 22782 and 21520 points, against 20981 for the whole
+1.85 ms of CI's deck. With the smaller ``chgtol`` the pure trapezoidal rule
+serves again, at about 15 to 45 % more time points in the benches with the
+transistor sequencer. That is the next attempt for ``reset_release``, to be
+checked over every wake case and corner and against the cost of
+``ci_time``.
