@@ -109,6 +109,14 @@ def settle_index(values, final, tolerance):
 RESTART_EN_DELAY = 5e-6
 
 
+def releases(time, reset, vdd):
+    """Instants at which the integrator reset falls; at least one."""
+    falls = edges(time, reset, vdd / 2, "fall")
+    if len(falls) == 0:
+        raise MeasureError("the integrators are never released")
+    return falls
+
+
 def restarts(time, reset, enable, vdd):
     """Rises of the integrator reset with en high, after the first release.
 
@@ -118,11 +126,9 @@ def restarts(time, reset, enable, vdd):
     so en is read RESTART_EN_DELAY after each rise, when a falling en has
     ended its ramp.
     """
-    releases = edges(time, reset, vdd / 2, "fall")
-    if len(releases) == 0:
-        raise MeasureError("the integrators are never released")
+    first = releases(time, reset, vdd)[0]
     rises = edges(time, reset, vdd / 2, "rise")
-    rises = rises[rises > releases[0]]
+    rises = rises[rises > first]
     return int(np.sum(np.interp(rises + RESTART_EN_DELAY, time, enable) > vdd / 2))
 
 

@@ -348,6 +348,7 @@ def convert(verilog_text, cells, port_order=None, top=None, source="netlist", ou
 
     driven = set()
     lines = []
+    pins_on = {}
     seen = set()
     for cell, instance, pins, line in instances:
         if cell not in cells:
@@ -373,18 +374,17 @@ def convert(verilog_text, cells, port_order=None, top=None, source="netlist", ou
             else:
                 raise NetlistError(f"line {line}: pin {pin} of {instance} ({cell}) is unconnected")
         lines.append(" ".join([label] + nodes + [cell]))
+        for node_name in nodes:
+            if node_name not in SUPPLIES:
+                pins_on[node_name] = pins_on.get(node_name, 0) + 1
 
     for bit in port_bits:
         if nets.find(bit) not in driven:
             raise NetlistError(f"port {bit} reaches no cell")
 
     # The kit's cell netlists carry no wiring, and without it ngspice has been
-    # seen to flip a flop between clock edges, so every net gets an estimate.
-    pins_on = {}
-    for line in lines:
-        for node_name in line.split()[1:-1]:
-            if node_name not in SUPPLIES:
-                pins_on[node_name] = pins_on.get(node_name, 0) + 1
+    # seen to flip a flop between clock edges, so every net gets an estimate
+    # from the pins on it (pins_on, counted above).
     wires = [f"Cw_{node_name} {node_name} vss {wire_load_ff(count):g}f"
              for node_name, count in sorted(pins_on.items())]
 

@@ -125,10 +125,7 @@ def dcgain(time, clock, vout, reset, common, enable, ready, vdd):
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     # After a restart the fit starts from the last release, and the restart
     # row fails the run.
-    releases = measure.edges(time, reset, vdd / 2, "fall")
-    if len(releases) == 0:
-        raise measure.MeasureError("the integrators are never released")
-    gain, offset, residual = dcgain_fit(instants, samples, releases[-1])
+    gain, offset, residual = dcgain_fit(instants, samples, measure.releases(time, reset, vdd)[-1])
     figures = [("dc_gain_db", measure.db(gain)), ("offset_mv", 1e3 * offset), ("fit_residual_mv", 1e3 * residual)]
 
     rises = measure.edges(time, enable, vdd / 2, "rise")
@@ -246,10 +243,7 @@ def tone(time, clock, vout, reset, vdd):
     read of the record. Nine harmonics are fitted to the reads in each.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
-    releases = measure.edges(time, reset, vdd / 2, "fall")
-    if len(releases) == 0:
-        raise measure.MeasureError("the integrators are never released")
-    start = releases[-1] + TONE_SETTLE_CYCLES / FCLK
+    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
     last = instants[-1]
     if last - TONE_WINDOW < start:
         raise measure.MeasureError("the record holds no whole period after the wake-up")
