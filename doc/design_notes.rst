@@ -660,7 +660,7 @@ against the free-response columns, as the first version of section 8 did.
 
 The two steps were then kept and only the tail after the -D step cut, on the
 records of samples 1 to 3 at tt from the clean-clone CI run of commit
-39a9298 (offline, ``hogback.post.dcgain`` on the record cut at 2.2, 2.0,
+39a9298 (schematic, offline, ``hogback.post.dcgain`` on the record cut at 2.2, 2.0,
 1.9, 1.8 or 1.7 ms, fitted from 0.95, 0.7 or 0.5 ms). At 2.2 ms the DC gain
 moved by up to 0.14 dB from the full record's, at 2.0 ms by up to 1.74 dB,
 and shorter records moved it further. Even the full record gives -0.025 to
@@ -1386,7 +1386,7 @@ truncation-error test does not see a flop's node of a few femtofarads
 and the figures of case 2 at ss_cold in the README carry it.
 
 The cause itself was then tried on the same two windows, outside CI and not
-yet taken into the benches: with ``chgtol=1e-16`` the truncation-error test
+yet taken into the benches (``signoff sim``, schematic, one run each): with ``chgtol=1e-16`` the truncation-error test
 sees the flops' charge. Case 1 at tt (first 0.15 ms, ``xmu=0.25``) released
 cleanly in 3595 time points against 2487 without it, and case 2 at ss_cold
 (first 1.6 ms) held the register at the release with ``xmu`` at 0.25, 0.4
