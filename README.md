@@ -154,3 +154,9 @@ yet land there (`ci_time` in `signoff/pending`). The clean-clone run of
 4296a42 took 306 CPU-minutes: the RTL sequencer cut `response` and `dcgain`
 from 221 to 150 minutes, while `wake` rose from 69 to 95 minutes, most of it
 in case 3 (about 12 to 20 minutes a run), for a reason not yet analysed.
+
+The refactor of commit 87c2ebe (one search for the integrator releases, the
+same generated netlist) was then run once more as a clean clone on all eight
+cores with nothing else running: `.ci/run` took 2370 s (40 minutes) against
+the specification's 30-minute aim, the benches about 238 CPU-minutes, and
+every figure came out the same as in the two-core run.
