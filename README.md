@@ -159,4 +159,5 @@ The refactor of commit 87c2ebe (one search for the integrator releases, the
 same generated netlist) was then run once more as a clean clone on all eight
 cores with nothing else running: `.ci/run` took 2370 s (40 minutes) against
 the specification's 30-minute aim, the benches about 238 CPU-minutes, and
-every figure came out the same as in the two-core run.
+every row of the sign-off table (worst, least and greatest figure) came out
+the same as in the two-core run.
