@@ -11,7 +11,7 @@ CORNER   ?= tt
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays test signoff check plots crossings slow-clock tone-long tone-reference mismatch-corners clean
+.PHONY: all build setup arrays test signoff check plots crossings slow-clock tone-long section-tone tone-reference mismatch-corners clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -67,15 +67,23 @@ slow-clock: build
 	$(PYTHON) -m hogback.crossings build/outside.toml
 	signoff sim build/outside.toml sequence_edge --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/slow_clock
 
-RECORD ?= 7m
+RECORD ?= 12.2m
+TONE_CORNERS ?= tt,ss_cold,ff_hot,ff_1v98_room
+ACCURACY ?= 1
 
 tone-long: build
 	$(PYTHON) -m hogback.crossings build/outside.toml
-	signoff sim build/outside.toml tone --corner tt,ss_cold,ff_hot,ff_1v98_room --samples 0 --at record=$(RECORD) -j $(JOBS) --out build/tone_long
+	signoff sim build/outside.toml tone --corner $(TONE_CORNERS) --samples 0 --at record=$(RECORD) -j $(JOBS) --out build/tone_long
+
+SECTION_CORNERS ?= ff_hot
+
+section-tone: build
+	$(PYTHON) -m hogback.crossings build/outside.toml
+	signoff sim build/outside.toml section_tone --corner $(SECTION_CORNERS) --samples 0 --at record=$(RECORD) --at accuracy=$(ACCURACY) -j $(JOBS) --out build/section_tone_$(ACCURACY)
 
 tone-reference: build
 	$(PYTHON) -m hogback.crossings build/outside.toml
-	signoff sim build/outside.toml tone --corner ss_cold --samples 0 --at record=$(RECORD) --at reference=1 --out build/tone_reference
+	signoff sim build/outside.toml tone --corner ss_cold --samples 0 --at record=$(RECORD) --at accuracy=2 --out build/tone_reference
 
 mismatch-corners: build
 	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners

@@ -41,6 +41,12 @@ name    = "tone"
 deck    = "benches/tone.sp"
 post    = "python3 -m hogback.post tone"
 minutes = 600
+
+[[bench]]
+name    = "section_tone"
+deck    = "benches/section_tone.sp"
+post    = "python3 -m hogback.post section_tone"
+minutes = 900
 '''
 
 

@@ -232,18 +232,22 @@ def wake(time, columns, vdd, case="12"):
 
 TONE = 200.0
 TONE_WINDOW = 1 / TONE
-TONE_SETTLE_CYCLES = 20
+# The filter's response to the tone's start, from the release, falls to
+# -85 dB of full scale 2.5 ms after it and -106 dB after 3 ms (charge model,
+# hogback.section); a one-period window that starts 1 ms after the release
+# reads -49.5 dB from it alone. The windows start 150 cycles (2.5 ms) after
+# the last release, where the transient reads -102 dB over a window.
+TONE_SETTLE_CYCLES = 150
 
 
-def tone(time, clock, vout, reset, vdd):
-    """Distortion of the full-scale tone in every one-period window.
+def window_distortion(instants, samples, start):
+    """Distortion of the tone in every one-period window after start.
 
-    The windows end on each whole millisecond from the first that starts
-    TONE_SETTLE_CYCLES after the last release, and the last ends at the last
-    read of the record. Nine harmonics are fitted to the reads in each.
+    The windows end on each whole millisecond from the first that starts at
+    start, and the last ends at the last read. Nine harmonics are fitted to
+    the reads in each. Returns [(end, distortion_db)] and the amplitudes of
+    the last window.
     """
-    instants, samples = measure.read_ph1(time, vout, clock, vdd)
-    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
     last = instants[-1]
     if last - TONE_WINDOW < start:
         raise measure.MeasureError("the record holds no whole period after the wake-up")
@@ -251,19 +255,61 @@ def tone(time, clock, vout, reset, vdd):
     figures = []
     for end in ends:
         keep = (instants > end - TONE_WINDOW - 1e-9) & (instants <= end)
-        amplitudes = measure.harmonics(instants[keep], samples[keep], TONE)
-        figures.append((f"thd_{round(end * 1e3)}ms_db", measure.distortion_db(amplitudes)))
+        figures.append((end, measure.distortion_db(measure.harmonics(instants[keep], samples[keep], TONE))))
     keep = instants > last - TONE_WINDOW + 0.5 / FCLK
-    amplitudes = measure.harmonics(instants[keep], samples[keep], TONE)
+    return figures, measure.harmonics(instants[keep], samples[keep], TONE)
+
+
+def tone(time, clock, vout, reset, vdd):
+    """Distortion of the full-scale tone in every one-period window.
+
+    The windows start TONE_SETTLE_CYCLES after the last release.
+    """
+    instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
+    windows, amplitudes = window_distortion(instants, samples, start)
+    figures = [(f"thd_{round(end * 1e3)}ms_db", value) for end, value in windows]
     return figures + [("thd_last_db", measure.distortion_db(amplitudes)),
                       ("fundamental_last_mv", 1e3 * amplitudes[0]),
                       ("third_last_uv", 1e6 * amplitudes[2])]
 
 
+def section_tone(time, columns, vdd):
+    """Section 1 alone with the full-scale tone.
+
+    Section 1's output is read at the end of ph1, where section 2 samples it,
+    and the channel output of section 2 likewise. The virtual grounds' common
+    mode and the second integrator's tail headroom (supply less tail node),
+    and the drain-source voltage less the saturation voltage of its tail
+    source and of one input device, are read at the end of both phases,
+    over the last window.
+    """
+    clock, s1, s2, reset = columns[:4]
+    g2cm, g1cm = columns[5], columns[6]
+    headroom, tail_margin, pair_margin = columns[17], columns[23], columns[24]
+    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
+    figures = []
+    for name, value in (("s1", s1), ("s2", s2)):
+        instants, samples = measure.read_ph1(time, value, clock, vdd)
+        windows, amplitudes = window_distortion(instants, samples, start)
+        figures += [(f"{name}_thd_{round(end * 1e3)}ms_db", thd) for end, thd in windows]
+        figures += [(f"{name}_third_last_uv", 1e6 * amplitudes[2])]
+    last = time[-1] - TONE_WINDOW
+    for phase, direction in (("ph1", "fall"), ("ph2", "rise")):
+        instants = measure.edges(time, clock, vdd / 2, direction) - 20e-9
+        instants = instants[instants > last]
+        for name, value in (("g2cm", g2cm), ("g1cm", g1cm)):
+            figures.append((f"{name}_{phase}_mv", 1e3 * float(np.mean(np.interp(instants, time, value)))))
+        for name, value in (("headroom", headroom), ("tail_margin", tail_margin), ("pair_margin", pair_margin)):
+            figures.append((f"{name}_{phase}_min_mv", 1e3 * float(np.min(np.interp(instants, time, value)))))
+    return figures
+
+
 # columns written by each bench, and which of them are the integrator reset
 # and en, for the restart count
-COLUMNS = {"response": 4, "dcgain": 6, "wake": 7, "power": 2, "tone": 4}
-RESET_ENABLE = {"response": (2, 3), "dcgain": (2, 4), "wake": (6, 1), "power": (1, 0), "tone": (2, 3)}
+COLUMNS = {"response": 4, "dcgain": 6, "wake": 7, "power": 2, "tone": 4, "section_tone": 25}
+RESET_ENABLE = {"response": (2, 3), "dcgain": (2, 4), "wake": (6, 1), "power": (1, 0), "tone": (2, 3),
+                "section_tone": (3, 4)}
 
 
 def main(argv):
@@ -289,6 +335,8 @@ def main(argv):
         figures = list(response(time, *columns[:2], vdd).items())
     elif bench == "tone":
         figures = tone(time, *columns[:3], vdd)
+    elif bench == "section_tone":
+        figures = section_tone(time, columns, vdd)
     reset, enable = (columns[k] for k in RESET_ENABLE[bench])
     figures.insert(0, ("restarts", measure.restarts(time, reset, enable, vdd)))
     for name, value in figures:

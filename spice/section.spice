@@ -10,7 +10,7 @@
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
 
 * ============================================================================
@@ -65,11 +65,24 @@ XALno   o2n    alphan_b ph1 ph1b vdd vss tgate
 XALpc   vcmo   alphap_b ph2 ph2b vdd vss tgate
 XALnc   vcmo   alphan_b ph2 ph2b vdd vss tgate
 
-* beta: feedback in ph1, shorted in ph2
+* beta: feedback in ph1, reset to the references in ph2. The reset leaves no
+* differential charge, as the short of the plates to the virtual ground did,
+* but its common-mode charge is the one the virtual ground and the output
+* hold in ph1, so ph1 no longer moves the virtual ground off vcmi; the short
+* moved beta's common-mode charge onto it each ph1 (Design Notes section 16).
+* The plate on the virtual ground opens on the early phase; two switches in
+* parallel halve the resistance in series with beta (up to 3.7 pF) in the
+* feedback of the ph1 charge amplifier.
 XBEpo   o2p    betap_b ph1 ph1b  vdd vss tgate
 XBEno   o2n    betan_b ph1 ph1b  vdd vss tgate
-XBEps   g2p    betap_b ph2       vss     vgsw
-XBEns   g2n    betan_b ph2       vss     vgsw
+XBEpc   vcmo   betap_b ph2 ph2b  vdd vss tgate
+XBEnc   vcmo   betan_b ph2 ph2b  vdd vss tgate
+XBEpg0  g2p    betap_t ph1e vss          vgsw
+XBEpg1  g2p    betap_t ph1e vss          vgsw
+XBEng0  g2n    betan_t ph1e vss          vgsw
+XBEng1  g2n    betan_t ph1e vss          vgsw
+XBEps   vcmi   betap_t ph2e vss          vgsw
+XBEns   vcmi   betan_t ph2e vss          vgsw
 
 * I12: samples the first integrator in ph1, into C2 in ph2
 XI12pi  o1p    i12p_b ph1  ph1b  vdd vss tgate
@@ -120,12 +133,12 @@ XCRo    outp   outn   ph2  ph2b  vdd vss tgate
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
-+ g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
++ betap_t betap_b betan_t betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
 + g3p crp_b g3n crn_b caparray1
 .ends section1
 
@@ -137,11 +150,11 @@ Xcaps
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_b betan_b
++ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
 + g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
-+ g2p betap_b g2n betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
++ betap_t betap_b betan_t betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
 + g3p crp_b g3n crn_b caparray2
 .ends section2

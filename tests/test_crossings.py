@@ -28,7 +28,7 @@ def test_faults_removed_and_corners_added():
     config = tomllib.loads(crossings.configuration(SOURCE))
     assert "fault" not in config
     assert config["patience"] == 4
-    assert [bench["name"] for bench in config["bench"]] == ["loop", "sequence_edge", "tone"]
+    assert [bench["name"] for bench in config["bench"]] == ["loop", "sequence_edge", "tone", "section_tone"]
     names = [corner["name"] for corner in config["corner"]]
     assert names == [entry[0] for entry in crossings.CROSSINGS + crossings.EXTRA_CORNERS]
 

@@ -285,7 +285,7 @@ def test_restarts_need_a_release():
 # ============================================================================
 # Tone
 # ============================================================================
-def tone_record(third, fifth=0.0, duration=7.2e-3, restart_at=None):
+def tone_record(third, fifth=0.0, duration=8.2e-3, restart_at=None):
     """Full-scale 200 Hz output with given third and fifth harmonics, in volts."""
     def value(t):
         phase = 2 * math.pi * post.TONE * t
@@ -304,7 +304,7 @@ def test_tone_known_distortion(third, level):
     assert figures["third_last_uv"] == pytest.approx(third * 1e6, rel=0.01)
     assert figures["fundamental_last_mv"] == pytest.approx(500.0, rel=1e-3)
     assert [name for name in figures if name.startswith("thd_") and name.endswith("ms_db")] == \
-        ["thd_6ms_db", "thd_7ms_db"]
+        ["thd_8ms_db"]
 
 
 def test_tone_sums_every_harmonic():
@@ -313,10 +313,39 @@ def test_tone_sums_every_harmonic():
 
 
 def test_tone_windows_start_after_the_last_release():
-    figures = dict(post.tone(*tone_record(0.5e-3, duration=9.2e-3, restart_at=2.5e-3), VDD))
-    assert [name for name in figures if name.endswith("ms_db")] == ["thd_8ms_db", "thd_9ms_db"]
+    figures = dict(post.tone(*tone_record(0.5e-3, duration=10.6e-3, restart_at=0.5e-3), VDD))
+    assert [name for name in figures if name.endswith("ms_db")] == ["thd_9ms_db", "thd_10ms_db"]
 
 
 def test_tone_short_record_fails():
     with pytest.raises(measure.MeasureError):
-        post.tone(*tone_record(0.5e-3, duration=4e-3), VDD)
+        post.tone(*tone_record(0.5e-3, duration=7e-3), VDD)
+
+
+def test_section_tone_reads_both_outputs_and_both_phases():
+    """Section 1 with distortion, a clean channel output, and a virtual
+    ground that sits higher in ph1 than in ph2."""
+    time, clock, s1, reset = tone_record(1e-3)
+    _, _, s2, _ = tone_record(0.0)
+    # the nodes follow the phase 100 ns after the clock edge, as a switch does
+    phase = (time * FCLK - 100e-9 * FCLK) % 1.0
+    high = phase < 0.5
+    columns = [np.zeros_like(time) for _ in range(25)]
+    columns[0], columns[1], columns[2], columns[3] = clock, s1, s2, reset
+    columns[4] = np.full_like(time, VDD)
+    columns[5] = np.where(high, 0.978, 0.624)
+    columns[6] = np.full_like(time, 0.551)
+    columns[17] = np.where(high, 0.30, 0.65)
+    columns[23] = np.where(high, 0.05, 0.20)
+    columns[24] = np.full_like(time, 0.40)
+    figures = dict(post.section_tone(time, columns, VDD))
+    assert figures["s1_thd_8ms_db"] == pytest.approx(-53.98, abs=0.05)
+    assert figures["s2_thd_8ms_db"] < -100
+    assert figures["g2cm_ph1_mv"] == pytest.approx(978.0)
+    assert figures["g2cm_ph2_mv"] == pytest.approx(624.0)
+    assert figures["g1cm_ph1_mv"] == pytest.approx(551.0)
+    assert figures["headroom_ph1_min_mv"] == pytest.approx(300.0)
+    assert figures["headroom_ph2_min_mv"] == pytest.approx(650.0)
+    assert figures["tail_margin_ph1_min_mv"] == pytest.approx(50.0)
+    assert figures["tail_margin_ph2_min_mv"] == pytest.approx(200.0)
+    assert figures["pair_margin_ph1_min_mv"] == pytest.approx(400.0)

@@ -94,8 +94,9 @@ the design notes:
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
 | `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
-| `make tone-long` | the channel with a full-scale 200 Hz tone at tt, ss_cold, ff_hot and ff, 1.98 V, 27 C, for `RECORD` (7 ms by default); prints the sequence restarts and the distortion of each period |
-| `make tone-reference` | the same tone at ss_cold with `trtol=1` and `reltol=1e-4`, the reference that the default settings are checked against |
+| `make tone-long` | the channel (sequencer as RTL) with a full-scale 200 Hz tone at `TONE_CORNERS` (tt, ss_cold, ff_hot and ff, 1.98 V, 27 C by default), for `RECORD` (12.2 ms by default) at the distortion accuracy (`trtol=1`, `reltol=3e-4`); prints the sequence restarts and the distortion of each one-period window from 2.5 ms after the wake-up |
+| `make section-tone` | the same tone through section 1 alone, loaded by section 2, with the controls from sources, at `SECTION_CORNERS` (ff_hot by default) and `ACCURACY` (0 ngspice's defaults, 1 the distortion accuracy, 2 the reference); prints the distortion of both sections' outputs window by window, the virtual grounds' common mode and the second integrator's input-pair headroom |
+| `make tone-reference` | the channel's tone at ss_cold with `trtol=1` and `reltol=1e-4`, the reference that the other settings are checked against |
 
 `JOBS` sets how many simulations run at once (4 by default), each on one
 thread.
