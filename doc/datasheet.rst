@@ -14,7 +14,9 @@ the square root of the plain type-F value. A flip-around resampler after each
 section samples the second integrator at the end of ph2 and holds it through
 ph1, so each section takes its input and gives its output in ph1. The input
 plate of the feed-in capacitor N02 C2 is switched on ph1e only, so a
-continuous input gives exactly the response of a held one.
+continuous input gives exactly the response of a held one. The second
+integrator's feedback capacitor beta is reset to the references in ph2, so
+both virtual grounds stay at VCMI in both phases (Design Notes, section 16).
 
 In power-down the integrating capacitors are held in reset and the
 common-mode feedback capacitors are isolated with their operating charge.
@@ -30,8 +32,9 @@ tens of millivolts, and the filter reaches that value through its own poles.
 With mismatch the output therefore settles later than the specification's
 20 cycles in some samples, and ``ready`` can rise before it has settled. Both
 are open items (Design Notes, section 7). At ss_cold, three of eight
-mismatch samples dropped ``bias_ok`` during operation at 1.62 V and ran the
-wake sequence again, which is also open (Design Notes, section 12).
+mismatch samples once dropped ``bias_ok`` during operation at 1.62 V and ran
+the wake sequence again; the supply-good fix mended that (Design Notes,
+sections 12 and 14).
 
 2. Pins
 =======
@@ -113,54 +116,54 @@ Each row names its bench. The limits are the specification's.
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
      - -5.86 dB
-     - -5.88 dB
+     - -5.90 dB
      - -5.84 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.55 dB
-     - 48.38 dB
-     - 48.40 dB
+     - 48.66 dB
+     - 48.54 dB
+     - 48.65 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
-     - -0.007 to +0.023 dB
+     - +0.019 to +0.056 dB
      - not run
      - not run
      - ``dcgain``
    * - Output offset, eight mismatch samples
      - none
-     - -25.1 to +26.1 mV
+     - -18.7 to +8.5 mV
      - not run
      - not run
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
      - 5 / 6 cycles
-     - 8 / 6 cycles
+     - 6 / 7 cycles
      - 5 / 6 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
      - 4 cycles
-     - 3 cycles
+     - 4 cycles
      - 4 cycles
      - ``wake``
    * - Wake-up, case 1, eight mismatch samples
      - at most 20 cycles
-     - 5 to more than 24 cycles (not met)
+     - 5 to more than 24 cycles, 4 of 8 over (not met)
      - not run
      - not run
      - ``dcgain``
    * - Ready margin, cases 1 and 2
      - at least 0 cycles
-     - 4 / 3 cycles
-     - 1 / 4 cycles
+     - 4 / 4 cycles
+     - 3 / 3 cycles
      - 4 / 4 cycles
      - ``wake``
    * - Ready margin, eight mismatch samples
      - at least 0 cycles
-     - -14.5 to +4 cycles (not met)
+     - -14.5 to +4 cycles, 6 of 8 below (not met)
      - not run
      - not run
      - ``dcgain``
@@ -190,9 +193,9 @@ Each row names its bench. The limits are the specification's.
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
-     - 67.2 uA
-     - 45.1 uA
-     - 92.4 uA
+     - 67.6 uA
+     - 46.8 uA
+     - 92.8 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
@@ -202,7 +205,9 @@ Each row names its bench. The limits are the specification's.
      - ``power``
 
 The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit b670925. Limits marked tt are judged at tt alone, and
+clean clone of commit 58d05ce; the ``loop`` and ``startup`` rows, whose
+blocks and decks that commit did not change, read the same worst figures
+there, and their per-corner figures are from the run of commit 39a9298. Limits marked tt are judged at tt alone, and
 the other corners' figures of those rows are printed by the same runs. The
 wake-up and ready margin on mismatch samples are own rows of that run, and
 the same samples at ss_cold and ff_hot are in Design Notes section 12. The

@@ -32,8 +32,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 39a9298 pinned to two
-cores, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit 58d05ce, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -41,37 +40,42 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.84 dB | -5.90 dB | -5.82 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.59 dB | not judged | not judged | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.018 to +0.038 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 5 / 9 cycles | 5 / 6 cycles | `wake` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.90 dB | -5.84 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.66 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.019 to +0.056 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 6 / 7 cycles | 5 / 6 cycles | `wake` |
 | Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 12 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 4 / 0 cycles | 4 / 4 cycles | `wake` |
-| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -3 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 4 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 3 / 3 cycles | 4 / 4 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 6 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
 | Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
-| Supply current, enabled | at most 80 uA, tt | 67.2 uA | not judged | not judged | `power` |
+| Supply current, enabled | at most 80 uA, tt | 67.6 uA | not judged | not judged | `power` |
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
 | Sequence restarts (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 5 / 9 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 6 / 7 cycles | 5 / 6 cycles | `wake` |
 
-The output offset over the eight mismatch samples is -24.8 to +33.3 mV at tt
-(same run). Against the clean-clone run of 4296a42, wake case 2 at ss_cold
-moved from 6 cycles with a ready margin of 4 to 9 cycles with a margin of 0,
-and case 1 there from 8 to 5 cycles:
-the integrators are released and `ready` rises one clock period earlier
-after the enable than at tt, because ngspice let the sequencer's register
-skip a state at the release of its reset (`reset_release` in
-`signoff/pending`, Design Notes section 15), so those two figures of case 2
-at ss_cold are not the circuit's. A
-full-scale 200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot
-and ff, 1.98 V, 27 C (`make tone-long`, Design Notes section 15). The
+The output offset over the eight mismatch samples is -18.7 to +8.5 mV at tt
+(same run), against -24.8 to +33.3 mV before the second integrator's beta
+capacitor was reset to the references (Design Notes section 16). That run
+shared the machine with five long simulations, so its time is no cost
+record (section 5). The `loop` and `startup` rows read the same worst
+figures as in the run of 39a9298, and neither their blocks nor their decks
+changed; their per-corner figures above are from that run. In this run wake
+case 2 at ss_cold released the integrators on time (ready at 8.95 cycles,
+as at tt); in the run of 39a9298 ngspice let the sequencer's register skip
+a state at the release of its reset there, so case 2 took 9 cycles with a
+margin of 0 (`reset_release` in `signoff/pending`, Design Notes section 15),
+which this run does not show but which no change has removed. A full-scale
+200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot and ff,
+1.98 V, 27 C with the transistor sequencer (`make tone-long` of commit
+39a9298, Design Notes section 15); the 12.2 ms records of the distortion
+are in Design Notes section 16. The
 crossings of the supply, temperature and passive ranges, and the mismatch
 samples at ss_cold and ff_hot, were run outside CI and are in the design
 notes (sections 11 and 12).
