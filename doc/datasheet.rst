@@ -41,16 +41,16 @@ sections 12 and 14).
 
 The channel's pins are listed below.
 
-=========  =========  ==========================================================
-Pin        Direction  Function
-=========  =========  ==========================================================
-vdd, vss   supply     1.62 to 1.98 V
-inp, inn   input      differential input, common mode VDD/2
-outp, outn output     differential output, common mode VDD/2, valid in ph1
-clk        input      60 kHz clock, ph1 while high
-en         input      enable, asynchronous
-ready      output     high from the ninth clock cycle after enable
-=========  =========  ==========================================================
+===========  =========  ==========================================================
+Pin          Direction  Function
+===========  =========  ==========================================================
+vdd, vss     supply     1.62 to 1.98 V
+inp, inn     input      differential input, common mode VDD/2
+outp, outn   output     differential output, common mode VDD/2, valid in ph1
+clk          input      60 kHz clock, ph1 while high
+en           input      enable, asynchronous
+ready        output     high from the ninth clock cycle after enable
+===========  =========  ==========================================================
 
 3. Operating Conditions
 =======================

@@ -1396,3 +1396,303 @@ serves again, at about 15 to 45 % more time points in the benches with the
 transistor sequencer. That is the next attempt for ``reset_release``, to be
 checked over every wake case and corner and against the cost of
 ``ci_time``.
+
+16. Distortion at ff_hot and the Second Integrator's Virtual Ground
+===================================================================
+
+A review of commit d4bb88c found the channel's distortion at ff_hot
+growing from -69.0 dB in the one-period window that ends at 7 ms to
+-58.9 dB at 12 ms (a full-scale 200 Hz tone from the start, read at the end
+of ph1), and the second integrator's virtual ground of section 1 sitting at
+0.624 V at the end of ph2 and 0.978 V at the end of ph1, with vcmi at
+0.550 V. Every run below is a schematic run, one thread a run, on the
+section alone unless it says otherwise: ``make section-tone``
+(``benches/section_tone.sp``) drives section 1 with the tone and its
+controls from sources, loads it with section 2 as in the channel, and saves
+the floating plates, the common mode of every virtual ground and the second
+integrator's amplifier nodes. It reads both sections' outputs at the end of
+ph1, where the next stage samples them; section 2's output is the
+channel's.
+
+16.1 The virtual ground moved with beta's common-mode charge
+------------------------------------------------------------
+
+Beta, the second integrator's large feedback capacitor (18.4 units in
+section 1, 36.8 in section 2, as large as C2), had its top plate wired to the
+virtual ground and its bottom plate on the output in ph1 and shorted to the
+virtual ground in ph2. In ph2 it therefore held no charge, and at each ph1
+its bottom plate moved from the virtual ground (about 0.5 V) to the output's
+common mode (vcmo, 0.9 V at 1.8 V), so its top plate drew the common-mode
+charge beta (vcmo - vcmi) from the virtual ground. The amplifier's common-mode
+feedback holds the output, not the input, so that charge came out of the
+virtual ground's own capacitance and lifted it by about 0.36 V in every ph1;
+the I12 and S22 plates, reset to vcmi, brought it back in ph2. The first
+integrator has no such branch and stays at vcmi in both phases.
+
+The review's example, the bottom plate on vcmo in ph2 as alpha's is, holds
+the common mode, but it makes beta a second alpha: its top plate then goes
+from beta (0 - v) at the end of ph1 to 0 in ph2 while it stays on the virtual
+ground, so C2 integrates beta's charge as well as alpha's, and the section's
+transfer function changes. That follows from charge conservation on the
+virtual ground alone and was not built; one of its runs was started and
+stopped before it produced a figure.
+
+Beta is now reset to the references in ph2, as a switched capacitor with
+both plates switched: its top plate goes to the virtual ground on ph1e and
+to vcmi on ph2e, its bottom plate to the output on ph1 and to vcmo on ph2
+(``spice/section.spice``). In ph2 it then holds no differential charge, as
+the short left it, and it leaves the virtual ground with its ph1 charge as
+the short's bottom plate cancelled it, so the section's differential
+function is unchanged, and the charge model (``hogback.section``) holds
+without change. Its common-mode charge, beta (vcmi - vcmo), is the one that
+the virtual ground and the output hold in ph1, so the virtual ground no
+longer moves. The top plate's switch is in series with beta in the ph1
+charge amplifier's feedback, and two of the virtual-ground switches in
+parallel halve that resistance. The change adds six switches a section.
+
+The input pair's headroom shows what the move cost. At ss, 1.62 V, -40 C
+(``make section-tone`` at ss_cold with ``accuracy=0``, 1 ms, read from
+0.5 ms, the second integrator of section 1, commit 2e817f2 against the
+change), the virtual ground stood at 816 mV at the end of ph1 before the
+change, the tail source had 80 mV between its drain and the supply and sat
+23 mV below its saturation voltage, so the input pair's tail current fell in
+every ph1. After the change the virtual ground stands at 454 mV in ph1 and
+446 mV in ph2 (vcmi 450 mV), the tail source keeps at least 418 mV and
+315 mV above its saturation voltage at the end of both phases, and the input
+devices at least 486 mV.
+
+.. list-table:: Second virtual ground of section 1, ends of the last period, 12.2 ms, ``accuracy=0``
+   :header-rows: 1
+
+   * - Corner
+     - vcmi (mV)
+     - End of ph1 (mV)
+     - End of ph2 (mV)
+   * - ff_hot, before the change
+     - 549.7
+     - 978.2
+     - 622.6
+   * - ff_hot
+     - 549.6
+     - 561.5
+     - 542.2
+   * - tt
+     - 499.6
+     - 506.4
+     - 494.2
+   * - ss_cold
+     - 449.6
+     - 453.5
+     - 445.5
+
+Every corner now holds the virtual ground within 12 mV of vcmi at the end of
+both phases. Right after the edges it still swings, by the switches' charge,
+to 0.27 to 0.62 V at ff_hot in the last period (0.25 to 0.98 V before).
+
+16.2 The simulator's accuracy
+-----------------------------
+
+The review left two readings of the growth open: a node that drifts, or the
+simulator's accuracy. Five settings were run on the first 0.5 ms of the same
+deck at ff_hot (commit 2e817f2 with the section bench, one run each; the
+variants are hand edits of the generated deck's option line), and each
+one's reads at the end of ph1 from 0.1 ms on were compared, read by read,
+with the reference run's (``trtol=1``, ``reltol=1e-4``):
+
+.. list-table:: Read error against the reference, ff_hot, 0.1 to 0.5 ms
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Minutes
+     - Section 1 output, largest (uV)
+     - Section 2 output, largest (uV)
+     - First integrator, largest (uV)
+   * - ngspice's defaults (``trtol=7``, ``reltol=1e-3``)
+     - 4183
+     - 1.4
+     - 1332
+     - 149
+     - 3470
+   * - defaults, maximum step 100 ns
+     - 7850
+     - 1.7
+     - 1132
+     - 153
+     - 1696
+   * - ``trtol=1``
+     - 12311
+     - 4.2
+     - 253
+     - 82
+     - 266
+   * - ``reltol=1e-4``
+     - 14318
+     - 4.4
+     - 184
+     - 43
+     - 126
+   * - ``trtol=1``, ``reltol=3e-4``
+     - 19406
+     - 5.8
+     - 37
+     - 9
+     - 21
+   * - reference, ``trtol=1``, ``reltol=1e-4``
+     - 27535
+     - 7.7
+     -
+     -
+     -
+
+At the defaults a read errs by up to 1.3 mV in section 1 and 0.15 mV at the
+channel output, while a distortion of -70 dB on a 0.5 V tone is 158 uV of
+harmonics in all. So a distortion figure at -70 dB read at the defaults is
+made as much by the solver as by the circuit, and the window-to-window
+scatter of the records below (up to 6.4 dB at ss_cold) shows it. The smaller
+maximum step does not help; the truncation-error test (``trtol``) and the
+relative tolerance do. ``trtol=1`` with ``reltol=3e-4`` comes within 9 uV of
+the reference at the channel output at three quarters of its cost; it is
+the distortion accuracy (``accuracy=1``), the default of ``benches/tone.sp``
+and ``benches/section_tone.sp``, and the only benches whose figures are
+distortions. ``accuracy=2`` is the reference and ``accuracy=0`` ngspice's
+defaults. The tone bench now runs the sequencer as its RTL, as ``response``
+and ``dcgain`` do, because a distortion figure reads the analog core and the
+transistor sequencer tripled the cost of a record (3.6 against about 13
+minutes a millisecond at the defaults, ``response`` against the 7 ms records
+of section 15); with an XSPICE device in the circuit ngspice takes
+``xtrtol`` as its truncation-error tolerance, so the deck sets it with
+``trtol``.
+
+16.3 The growth at ff_hot
+-------------------------
+
+Before the change (commit 2e817f2 with the section bench, ``accuracy=0``,
+ff_hot, 12.2 ms), the section showed no growth: section 2's output read
+-61.82, -62.05, -61.82, -61.82 and -61.58 dB in the windows that end at 8 to
+12 ms (third harmonic 388 uV in the last period), and section 1's -62.47 to
+-62.12 dB. The channel of commit 39a9298 read -62.04 dB in its last period
+at ff_hot (section 15), the same level. So the growth from -69 to -59 dB
+that the review saw at commit d4bb88c is not in the circuit of commit
+2e817f2 at the section level over 12.2 ms at the defaults; what they show is
+a distortion near -62 dB at ff_hot (the reference reads -55.0 dB, 16.5).
+
+.. list-table:: Distortion of section 2's output (the channel's), one-period windows, ``accuracy=0``, 12.2 ms
+   :header-rows: 1
+
+   * - Corner
+     - 8 ms
+     - 9 ms
+     - 10 ms
+     - 11 ms
+     - 12 ms
+     - Third harmonic, last period (uV)
+   * - ff_hot, before the change
+     - -61.82
+     - -62.05
+     - -61.82
+     - -61.82
+     - -61.58
+     - 388
+   * - ff_hot
+     - -67.28
+     - -67.56
+     - -68.49
+     - -68.33
+     - -68.71
+     - 177
+   * - tt
+     - -73.51
+     - -71.27
+     - -70.17
+     - -70.16
+     - -69.73
+     - 96
+   * - ss_cold
+     - -65.59
+     - -68.47
+     - -71.84
+     - -71.99
+     - -70.37
+     - 12.7
+
+After the change the third harmonic at ff_hot fell from 388 to 177 uV at
+the defaults. These records are at
+ngspice's defaults, whose read errors (16.2) are of the size of these
+harmonics: at ss_cold a third harmonic of 12.7 uV comes with -65.6 to
+-72.0 dB of distortion, so most of that is the solver's, and tt drifts by
+3.8 dB over five windows.
+
+16.4 Where the windows start
+----------------------------
+
+``make tone-long`` reads the distortion of every one-period window after the
+wake-up, each ending on a whole millisecond. The windows used to start 20
+cycles after the release of the integrators, and the first of them read
+about -49 dB at every corner (section 15). That is the filter's own
+response to the tone's start, not distortion: on the charge model
+(``hogback.section``, both sections, the tone applied at the release) the
+difference from the steady response falls to -75 dB of the tone 2 ms after
+the release, -85 dB after 2.5 ms and -106 dB after 3 ms, and a one-period
+window that starts 1 ms after the release reads -49.5 dB from it alone,
+one that starts 2.5 ms after it -102 dB. The windows now start 150 cycles
+(2.5 ms) after the last release, so a 12.2 ms record holds the windows that
+end at 8 to 12 ms and the last period.
+
+16.5 The long records at the distortion accuracy
+------------------------------------------------
+
+Five records of 12.2 ms were started at ``accuracy=1`` or at the reference,
+one thread each, sharing the machine with two clean-clone CI runs: the
+section before the change at ff_hot at the reference and at ``accuracy=1``,
+the section after the change at ff_hot at ``accuracy=1``, and ``make
+tone-long TONE_CORNERS=tt,ss_cold,ff_hot`` (commit 58d05ce, the channel with
+the sequencer's RTL).
+
+Only the reference run of the section before the change finished within
+the session (commit 2e817f2 with the section bench, ff_hot, 673514 time
+points against 101012 at the defaults, 202 CPU-minutes). It tells the two
+readings apart:
+
+.. list-table:: Section before the change, ff_hot, 12.2 ms, section 2's output
+   :header-rows: 1
+
+   * - Setting
+     - Windows that end at 8 to 12 ms (dB)
+     - Last period (dB)
+     - Fundamental (mV)
+     - Third harmonic (uV)
+   * - ngspice's defaults
+     - -61.82, -62.05, -61.82, -61.82, -61.58
+     - -61.62
+     - 499.54
+     - 388
+   * - reference (``trtol=1``, ``reltol=1e-4``)
+     - -55.04 in each
+     - -55.04
+     - 505.93
+     - 892
+
+At the reference the distortion does not grow: the five windows agree to
+0.01 dB, so the growth that the review saw, and the window-to-window scatter
+of the default records, are the solver's. But the circuit itself distorted
+more than the defaults showed, -55.0 dB against the specification's -60 dB
+(a row judged on the model), with 892 uV of third harmonic, and section 1's
+output read -59.1 dB in each window. The virtual ground sat at 974 mV at the
+end of ph1 and 623 mV at the end of ph2 there as well, so that cause stands
+at both accuracies, and the change of 16.1 removes it. The defaults also
+read the fundamental 1.3 % (0.11 dB) low against the reference, and the
+reads differ by up to 6.1 mV (4.5 mV rms) at section 2's output after
+2.6 ms, so the gain figures of ``response`` at the defaults carry an error of
+that order that has not been checked (``tone_reference`` in
+``signoff/pending``).
+
+The other four records had not finished when the session ended, after 2.3
+to 2.4 CPU-hours each on the shared machine, so the distortion after the
+change is known only at the defaults (16.3), where it reads -67.3 to
+-68.7 dB at ff_hot, and at the defaults that figure is not to be trusted:
+before the change the defaults read 6.6 dB better than the reference. The
+target of at most -70 dB in every window at every corner, with the last
+three windows within 1 dB, is therefore not shown; one attempt is recorded
+(the beta reset), and ``tone_distortion`` in ``signoff/pending`` keeps it
+open until the records at the distortion accuracy are run to their end.

@@ -353,3 +353,65 @@ Each is listed below with its fix and the run that covers it.
        reset with no clock edge near, the register skipped a state in wake
        case 2 at ss_cold in that run (``reset_release`` in
        ``signoff/pending``).
+
+6. Distortion Findings of the Review of Commit d4bb88c
+======================================================
+
+The same review found the channel's distortion at ff_hot growing past the
+specification's limit over a 12.2 ms record, and the second integrator's
+virtual ground moving between the phases. Each finding is listed below with
+its fix and the run that covers it (Design Notes section 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The second integrator's virtual ground sat 0.37 V (ss_cold) and
+       0.43 V (ff_hot) above vcmi at the end of every ph1, because beta's plates were shorted to it in
+       ph2 and its bottom plate then carried beta's common-mode charge onto
+       it. At ss_cold the input pair's tail source left saturation in ph1.
+     - Serious
+     - Beta is reset to the references in ph2 (top plate to vcmi, bottom
+       plate to vcmo), which leaves the section's differential function as
+       it was. The review's example, the bottom plate alone on vcmo, would
+       have made beta a second alpha and was not built.
+     - ``make section-tone`` at ff_hot, tt and ss_cold, 12.2 ms: within
+       12 mV of vcmi at the end of both phases; at ss_cold the tail source
+       315 mV above its saturation voltage (23 mV below before). CI of
+       58d05ce: gain at 1 kHz -5.86, -5.90, -5.84 dB, rejection 48.66 dB.
+   * - D2
+     - The distortion figures were read at ngspice's default accuracy,
+       whose read errors (up to 1.3 mV in section 1, 0.15 mV at the output)
+       are of the size of the harmonics at -70 dB.
+     - Serious
+     - ``benches/tone.sp`` and ``benches/section_tone.sp`` run at the
+       distortion accuracy, ``trtol=1`` and ``reltol=3e-4``, by default.
+     - Five settings on 0.5 ms at ff_hot against the reference (Design
+       Notes 16.2); over 12.2 ms the defaults read 6.6 dB less distortion
+       and a fundamental 1.3 % lower than the reference (16.5); the
+       distortion accuracy itself is not yet checked over 12.2 ms.
+   * - D3
+     - The first window after the wake-up read about -49 dB at every
+       corner.
+     - Moderate
+     - That is the filter's response to the tone's start (charge model);
+       the windows start 2.5 ms after the release.
+     - Design Notes 16.4; tests in ``tests/test_post.py``.
+   * - D4
+     - The distortion at ff_hot grew from -69 to -59 dB between the windows
+       that end at 7 and 12 ms.
+     - Serious
+     - The growth is the solver's: at the reference the section of commit
+       2e817f2 read -55.04 dB in every window from 8 to 12 ms, against -61.6
+       to -62.1 dB at the defaults. That -55 dB is the circuit's, with the
+       virtual ground of D1 in place; after the change of D1 the defaults
+       read -67.3 to -68.7 dB, and the distortion-accuracy records did not
+       finish.
+     - Design Notes 16.3 and 16.5; ``tone_distortion`` in
+       ``signoff/pending`` while the target of -70 dB is not shown.

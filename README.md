@@ -166,3 +166,10 @@ cores with nothing else running: `.ci/run` took 2370 s (40 minutes) against
 the specification's 30-minute aim, the benches about 238 CPU-minutes, and
 every row of the sign-off table (worst, least and greatest figure) came out
 the same as in the two-core run.
+
+Commit 58d05ce changed the sections (beta reset to the references, six
+switches more a section) and the figures of the channel benches. Its
+clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
+passed in 3440 s while five long simulations shared the machine, so its
+times are no cost record, and the table above, from 39a9298, has not been
+measured again for it; `ci_time` stays open with the figures of 39a9298.
