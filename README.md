@@ -170,6 +170,8 @@ the same as in the two-core run.
 Commit 58d05ce changed the sections (beta reset to the references, six
 switches more a section) and the figures of the channel benches. Its
 clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
-passed in 3440 s while five long simulations shared the machine, so its
-times are no cost record, and the table above, from 39a9298, has not been
-measured again for it; `ci_time` stays open with the figures of 39a9298.
+passed in 3440 s while five long simulations shared the machine, and that
+of commit c88b6c9 (README, datasheet and pending rows only) in 4375 s with
+the same figures in every row; neither is a cost record, and the table
+above, from 39a9298, has not been measured again; `ci_time` stays open with
+the figures of 39a9298.
