@@ -57,14 +57,23 @@ def edges(time, clock, level, direction="fall"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def read_ph1(time, value, clock, vdd, lead=20e-9):
+READ_LEAD = 20e-9
+
+
+def phase_ends(time, clock, vdd, phase="ph1", lead=READ_LEAD):
+    """Instants just before the end of each ph1 (clock falls) or ph2 (clock rises)."""
+    direction = {"ph1": "fall", "ph2": "rise"}[phase]
+    instants = edges(time, clock, vdd / 2, direction) - lead
+    return instants[instants > time[0]]
+
+
+def read_ph1(time, value, clock, vdd, lead=READ_LEAD):
     """Output at the end of ph1: just before each falling edge of the clock pin.
 
     ph1 is the clock high, so the output is read at the falling edge, never at
     the rising one, where the resampler is still in reset.
     """
-    instants = edges(time, clock, vdd / 2, "fall") - lead
-    instants = instants[instants > time[0]]
+    instants = phase_ends(time, clock, vdd, "ph1", lead)
     if len(instants) == 0:
         raise MeasureError("no falling clock edge in the record")
     return instants, np.interp(instants, time, value)

@@ -240,6 +240,11 @@ TONE_WINDOW = 1 / TONE
 TONE_SETTLE_CYCLES = 150
 
 
+def tone_start(time, reset, vdd):
+    """Start of the first distortion window: TONE_SETTLE_CYCLES after the last release."""
+    return measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
+
+
 def window_distortion(instants, samples, start):
     """Distortion of the tone in every one-period window after start.
 
@@ -266,7 +271,7 @@ def tone(time, clock, vout, reset, vdd):
     The windows start TONE_SETTLE_CYCLES after the last release.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
-    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
+    start = tone_start(time, reset, vdd)
     windows, amplitudes = window_distortion(instants, samples, start)
     figures = [(f"thd_{round(end * 1e3)}ms_db", value) for end, value in windows]
     return figures + [("thd_last_db", measure.distortion_db(amplitudes)),
@@ -287,7 +292,7 @@ def section_tone(time, columns, vdd):
     clock, s1, s2, reset = columns[:4]
     g2cm, g1cm = columns[5], columns[6]
     headroom, tail_margin, pair_margin = columns[17], columns[23], columns[24]
-    start = measure.releases(time, reset, vdd)[-1] + TONE_SETTLE_CYCLES / FCLK
+    start = tone_start(time, reset, vdd)
     figures = []
     for name, value in (("s1", s1), ("s2", s2)):
         instants, samples = measure.read_ph1(time, value, clock, vdd)
@@ -295,8 +300,8 @@ def section_tone(time, columns, vdd):
         figures += [(f"{name}_thd_{round(end * 1e3)}ms_db", thd) for end, thd in windows]
         figures += [(f"{name}_third_last_uv", 1e6 * amplitudes[2])]
     last = time[-1] - TONE_WINDOW
-    for phase, direction in (("ph1", "fall"), ("ph2", "rise")):
-        instants = measure.edges(time, clock, vdd / 2, direction) - 20e-9
+    for phase in ("ph1", "ph2"):
+        instants = measure.phase_ends(time, clock, vdd, phase)
         instants = instants[instants > last]
         for name, value in (("g2cm", g2cm), ("g1cm", g1cm)):
             figures.append((f"{name}_{phase}_mv", 1e3 * float(np.mean(np.interp(instants, time, value)))))
