@@ -59,26 +59,27 @@ def _sections():
     return [design.capacitors(1), design.capacitors(2)]
 
 
-def ideal_output(instants, release, stimulus, nudge=None):
+def ideal_output(instants, release, stimulus, nudge=None, sections=None):
     """The ideal channel's output at the given ph1 ends, from rest at release.
 
-    nudge names a branch whose capacitors are scaled by 1 + DCGAIN_NUDGE.
+    nudge names a branch whose capacitors are scaled by 1 + DCGAIN_NUDGE;
+    sections, a list of capacitor sets, replaces the channel's two.
     """
     after = instants > release
     ideal = np.zeros(len(instants))
-    sections = _sections()
+    sections = sections or _sections()
     if nudge:
         sections = [dict(caps, **{nudge: caps[nudge] * (1 + DCGAIN_NUDGE)}) for caps in sections]
     ideal[after] = section.cascade(sections, stimulus(instants[after]))
     return ideal
 
 
-def free_responses(instants, release, count=8):
+def free_responses(instants, release, count=8, sections=None):
     """The ideal channel's response to a unit impulse at each of the first
     ph1 ends after release. Together they span every initial state of the
     two sections, so a fit can absorb whatever charge the reset left."""
     after = np.nonzero(instants > release)[0]
-    sections = _sections()
+    sections = sections or _sections()
     columns = []
     for index in range(count):
         impulse = np.zeros(len(after))
@@ -265,6 +266,44 @@ def window_distortion(instants, samples, start):
     return figures, measure.harmonics(instants[keep], samples[keep], TONE)
 
 
+# The fitted distortion reads the whole record from TONE_FIT_FROM after the
+# last release: the reads are fitted as the ideal response to the tone's sine
+# and cosine (a gain and a phase), the free responses from any state left at
+# the release, an offset and the harmonics, so the filter's start-up
+# transient needs no time to die out. On the reference record of the section
+# before the beta reset (ff_hot, 12.2 ms, Design Notes section 16) it reads
+# -54.98 dB over 0.5 to 5.6 ms against -55.04 dB in every window of 8 to
+# 12 ms, so a record of 6.2 ms gives the figure of one of 12.2 ms.
+TONE_FIT_FROM = 0.5e-3
+TONE_HARMONICS = 9
+
+
+def fitted_distortion(instants, samples, release, sections=None):
+    """Distortion of the tone fitted over the record from TONE_FIT_FROM after release.
+
+    Returns the distortion in dB and the amplitudes of the fundamental (from
+    the fitted response over the last period) and of each harmonic.
+    """
+    keep = instants > release + TONE_FIT_FROM
+    if instants[-1] - release - TONE_FIT_FROM < TONE_WINDOW:
+        raise measure.MeasureError("the record holds no whole period for the fitted distortion")
+    omega = 2 * np.pi * TONE
+    responses = [ideal_output(instants, release, lambda t, f=f: 0.5 * f(omega * t), sections=sections)
+                 for f in (np.sin, np.cos)]
+    free = free_responses(instants, release, sections=sections)
+    times = instants[keep]
+    harmonic_columns = [f(k * omega * times) for k in range(2, TONE_HARMONICS + 1) for f in (np.sin, np.cos)]
+    columns = np.column_stack([column[keep] for column in responses + free] + [np.ones(keep.sum())]
+                              + harmonic_columns)
+    solution, *_ = np.linalg.lstsq(columns, samples[keep], rcond=None)
+    fundamental = solution[0] * responses[0][keep] + solution[1] * responses[1][keep]
+    last = times > times[-1] - TONE_WINDOW + 0.5 / FCLK
+    amplitude = measure.harmonics(times[last], fundamental[last], TONE, count=1)[0]
+    pairs = solution[len(solution) - len(harmonic_columns):].reshape(-1, 2)
+    amplitudes = [amplitude] + [float(np.hypot(*pair)) for pair in pairs]
+    return measure.distortion_db(amplitudes), amplitudes
+
+
 def tone(time, clock, vout, reset, vdd):
     """Distortion of the full-scale tone in every one-period window.
 
@@ -274,7 +313,8 @@ def tone(time, clock, vout, reset, vdd):
     start = tone_start(time, reset, vdd)
     windows, amplitudes = window_distortion(instants, samples, start)
     figures = [(f"thd_{round(end * 1e3)}ms_db", value) for end, value in windows]
-    return figures + [("thd_last_db", measure.distortion_db(amplitudes)),
+    fitted, _ = fitted_distortion(instants, samples, measure.releases(time, reset, vdd)[-1])
+    return figures + [("thd_fit_db", fitted), ("thd_last_db", measure.distortion_db(amplitudes)),
                       ("fundamental_last_mv", 1e3 * amplitudes[0]),
                       ("third_last_uv", 1e6 * amplitudes[2])]
 
@@ -287,16 +327,25 @@ def section_tone(time, columns, vdd):
     mode and the second integrator's tail headroom (supply less tail node),
     and the drain-source voltage less the saturation voltage of its tail
     source and of one input device, are read at the end of both phases,
-    over the last window.
+    over the last window. The fitted distortion of both outputs reads the
+    whole record; a record shorter than TONE_SETTLE_CYCLES and a period
+    holds no window, and says so with a count of 0.
     """
     clock, s1, s2, reset = columns[:4]
     g2cm, g1cm = columns[5], columns[6]
     headroom, tail_margin, pair_margin = columns[17], columns[23], columns[24]
     start = tone_start(time, reset, vdd)
+    release = measure.releases(time, reset, vdd)[-1]
     figures = []
-    for name, value in (("s1", s1), ("s2", s2)):
+    for name, value, sections in (("s1", s1, _sections()[:1]), ("s2", s2, None)):
         instants, samples = measure.read_ph1(time, value, clock, vdd)
+        fitted, _ = fitted_distortion(instants, samples, release, sections)
+        figures.append((f"{name}_thd_fit_db", fitted))
+        if instants[-1] - TONE_WINDOW < start:
+            figures.append((f"{name}_windows", 0))
+            continue
         windows, amplitudes = window_distortion(instants, samples, start)
+        figures.append((f"{name}_windows", len(windows)))
         figures += [(f"{name}_thd_{round(end * 1e3)}ms_db", thd) for end, thd in windows]
         figures += [(f"{name}_third_last_uv", 1e6 * amplitudes[2])]
     last = time[-1] - TONE_WINDOW

@@ -301,6 +301,7 @@ def tone_record(third, fifth=0.0, duration=8.2e-3, restart_at=None):
 def test_tone_known_distortion(third, level):
     figures = dict(post.tone(*tone_record(third), VDD))
     assert figures["thd_last_db"] == pytest.approx(level, abs=0.05)
+    assert figures["thd_fit_db"] == pytest.approx(level, abs=0.05)
     assert figures["third_last_uv"] == pytest.approx(third * 1e6, rel=0.01)
     assert figures["fundamental_last_mv"] == pytest.approx(500.0, rel=1e-3)
     assert [name for name in figures if name.startswith("thd_") and name.endswith("ms_db")] == \
@@ -340,7 +341,10 @@ def test_section_tone_reads_both_outputs_and_both_phases():
     columns[24] = np.full_like(time, 0.40)
     figures = dict(post.section_tone(time, columns, VDD))
     assert figures["s1_thd_8ms_db"] == pytest.approx(-53.98, abs=0.05)
+    assert figures["s1_thd_fit_db"] == pytest.approx(-53.98, abs=0.05)
     assert figures["s2_thd_8ms_db"] < -100
+    assert figures["s2_thd_fit_db"] < -100
+    assert figures["s1_windows"] == 1
     assert figures["g2cm_ph1_mv"] == pytest.approx(978.0)
     assert figures["g2cm_ph2_mv"] == pytest.approx(624.0)
     assert figures["g1cm_ph1_mv"] == pytest.approx(551.0)
@@ -349,3 +353,46 @@ def test_section_tone_reads_both_outputs_and_both_phases():
     assert figures["tail_margin_ph1_min_mv"] == pytest.approx(50.0)
     assert figures["tail_margin_ph2_min_mv"] == pytest.approx(200.0)
     assert figures["pair_margin_ph1_min_mv"] == pytest.approx(400.0)
+
+
+def fitted_record(third, duration=6.2e-3, release=83.3e-6):
+    """Reads at the ph1 ends: the ideal channel's response to the tone from
+    release, a start-up charge left at the release, an offset and a third
+    harmonic of third volts."""
+    instants = (np.arange(int(duration * FCLK)) + 0.5) / FCLK - 20e-9
+    ideal = post.ideal_output(instants, release, lambda t: 0.5 * np.sin(2 * math.pi * post.TONE * t))
+    transient = 0.05 * post.free_responses(instants, release)[2]
+    harmonic = np.where(instants > release, third * np.sin(3 * 2 * math.pi * post.TONE * instants + 0.3), 0.0)
+    return instants, 0.998 * ideal + transient + harmonic + 0.002, release
+
+
+@pytest.mark.parametrize("third", [0.5e-3, 0.1e-3])
+def test_fitted_distortion_known_answer(third):
+    instants, samples, release = fitted_record(third)
+    level, amplitudes = post.fitted_distortion(instants, samples, release)
+    assert amplitudes[2] == pytest.approx(third, rel=0.01)
+    assert level == pytest.approx(20 * math.log10(third / amplitudes[0]), abs=0.05)
+    assert amplitudes[0] == pytest.approx(0.5, rel=0.02)
+
+
+def test_fitted_distortion_of_a_clean_tone_is_low():
+    instants, samples, release = fitted_record(0.0)
+    level, _ = post.fitted_distortion(instants, samples, release)
+    assert level < -100
+
+
+def test_fitted_distortion_needs_a_period():
+    instants, samples, release = fitted_record(0.5e-3, duration=5.4e-3)
+    with pytest.raises(measure.MeasureError):
+        post.fitted_distortion(instants, samples, release)
+
+
+def test_section_tone_short_record_gives_the_fit_alone():
+    time, clock, s1, reset = tone_record(1e-3, duration=6.2e-3)
+    columns = [np.zeros_like(time) for _ in range(25)]
+    columns[0], columns[1], columns[2], columns[3] = clock, s1, s1, reset
+    columns[4] = np.full_like(time, VDD)
+    figures = dict(post.section_tone(time, columns, VDD))
+    assert figures["s1_windows"] == 0 and figures["s2_windows"] == 0
+    assert figures["s2_thd_fit_db"] == pytest.approx(-53.98, abs=0.05)
+    assert "s2_thd_8ms_db" not in figures
