@@ -12,9 +12,11 @@ Butterworth section with a Q of 0.707, bilinear and prewarped, whose second
 integrator is a Qiuting integrator so that the capacitor spread stays near
 the square root of the plain type-F value. A flip-around resampler after each
 section samples the second integrator at the end of ph2 and holds it through
-ph1, so each section takes its input and gives its output in ph1. The input
-plate of the feed-in capacitor N02 C2 is switched on ph1e only, so a
-continuous input gives exactly the response of a held one. The second
+ph1, so each section takes its input and gives its output in ph1. The
+feed-in capacitor N02 C2 is on the input and the virtual ground in ph1 only,
+and floats in ph2, so a continuous input gives exactly the response of a
+held one; its virtual-ground switch opens first, on ph1e, so that the input
+switch's charge stays off the virtual ground (Design Notes, section 16). The second
 integrator's feedback capacitor beta is reset to the references in ph2, so
 both virtual grounds stay at VCMI in both phases (Design Notes, section 16).
 

@@ -1687,12 +1687,135 @@ reads differ by up to 6.1 mV (4.5 mV rms) at section 2's output after
 that order that has not been checked (``tone_reference`` in
 ``signoff/pending``).
 
-The other four records had not finished when the session ended, after 2.3
-to 2.4 CPU-hours each on the shared machine, so the distortion after the
-change is known only at the defaults (16.3), where it reads -67.3 to
--68.7 dB at ff_hot, and at the defaults that figure is not to be trusted:
-before the change the defaults read 6.6 dB better than the reference. The
-target of at most -70 dB in every window at every corner, with the last
-three windows within 1 dB, is therefore not shown; one attempt is recorded
-(the beta reset), and ``tone_distortion`` in ``signoff/pending`` keeps it
-open until the records at the distortion accuracy are run to their end.
+The section after the change was then run at ``accuracy=1`` at the three
+corners over 12.2 ms (``make section-tone ACCURACY=1
+SECTION_CORNERS=ff_hot,tt,ss_cold``, commit 58d05ce's circuit, one thread a
+run on an otherwise quiet machine, 134 CPU-minutes a run). The distortion
+does not grow at any corner, but it is the circuit's and it is far above the
+target: the change of 16.1 holds the virtual ground, and it left the
+distortion where it was.
+
+.. list-table:: Section after the beta reset, ``accuracy=1``, 12.2 ms, section 2's output (dB)
+   :header-rows: 1
+
+   * - Corner
+     - 8 ms
+     - 9 ms
+     - 10 ms
+     - 11 ms
+     - 12 ms
+     - Third harmonic, last period (uV)
+     - Section 1's output, every window (dB)
+   * - ff_hot
+     - -56.31
+     - -56.30
+     - -56.32
+     - -56.31
+     - -56.31
+     - 780
+     - -60.49 to -60.51
+   * - tt
+     - -63.08
+     - -63.16
+     - -63.21
+     - -63.15
+     - -63.20
+     - 324
+     - -65.69 to -65.82
+   * - ss_cold
+     - -61.83
+     - -61.86
+     - -61.87
+     - -61.87
+     - -61.89
+     - 378
+     - -67.03 to -67.09
+
+At ff_hot the section read -55.04 dB at the reference before the change and
+-56.31 dB at ``accuracy=1`` after it. The defaults had read -67 to -72 dB
+at these corners (16.3): they understate the distortion by 6 to 11 dB, and
+their window-to-window scatter is the solver's. The cause lies elsewhere,
+and 16.7 finds it; the beta reset stands on its own as the fix of the
+virtual ground and the input pair's headroom at ss_cold.
+
+16.6 A fitted distortion for one period
+---------------------------------------
+
+A window read needs the filter's start-up transient to have died out, so a
+12.2 ms record gives five windows for 134 CPU-minutes at ``accuracy=1``. The
+post now also fits the distortion to the whole record from 0.5 ms after the
+release (``thd_fit_db`` of ``tone``, ``s1_thd_fit_db`` and
+``s2_thd_fit_db`` of ``section_tone``, ``hogback.post.fitted_distortion``):
+the reads are fitted as the ideal channel's response (charge model) to the
+tone's sine and cosine, which take the gain and phase of the fundamental,
+the eight free responses that the DC gain fit uses for whatever state the
+release left, an offset, and the harmonics 2 to 9. The start-up transient
+then belongs to the fit instead of spoiling it, and one period after
+0.5 ms is enough. Checks on the records above:
+
+- the reference record of the section before the change (ff_hot): -55.09 dB
+  from its first 6.2 ms, -55.05 dB from all 12.2 ms, against -55.04 dB in
+  every window;
+- the section after the change at ``accuracy=1``: -56.31, -63.06 and
+  -61.85 dB from 12.2 ms at ff_hot, tt and ss_cold, within 0.15 dB of every
+  window; a separate 6.2 ms run at ff_hot reads -56.30 dB.
+
+Shorter fits (a half to four fifths of a period) are ill-conditioned and
+read nonsense, so a record needs at least 6.2 ms, and a shorter one fails.
+``make section-tone RECORD=6.2m`` is therefore the bench for a design
+attempt (68 CPU-minutes a corner); the records at 12.2 ms remain the ones
+that show whether a distortion grows.
+
+16.7 The input switch of N02
+----------------------------
+
+Three variants of the section were run at ff_hot with a 1 kHz tone of the
+same amplitude, whose period is five times shorter (``section_tone`` with
+``tone=1000``, 2 ms, ``accuracy=1``, 15 to 24 minutes a run). The
+variants are hand edits of a scratch copy of ``spice/tgate.spice`` or
+``spice/section.spice``, not committed: every transmission gate and
+virtual-ground switch replaced by an ideal switch of ngspice (2 and
+4 kohm on, no channel charge), and only N02's two input switches replaced
+by it. The reads of section 1's output were fitted as in 16.6 with the
+harmonics of 1 kHz, by a script outside the repository.
+
+.. list-table:: Section 1's output, ff_hot, 1 kHz, 2 ms, ``accuracy=1``
+   :header-rows: 1
+
+   * - Circuit
+     - Distortion (dB)
+     - Third harmonic (uV)
+   * - commit 6def0fc (the beta reset)
+     - -68.3
+     - 140
+   * - every switch ideal
+     - -80.8
+     - 30
+   * - N02's input switches ideal
+     - -79.4
+     - 34
+   * - N02 with a top-plate switch (below)
+     - -84.7
+     - 13
+
+The amplifiers are not the cause, the switches are, and N02's input
+switches alone make nearly all of it. N02 is the one branch that broke the
+rule of bottom-plate sampling: its top plate was wired to the second
+virtual ground for good, and its input switch opened on ph1e while the
+amplifier still held that virtual ground through alpha. The channel charge
+of a transmission gate follows the voltage it passes, and not linearly,
+since the NMOS's threshold moves with its source (body effect), so each ph1 put a charge that is a nonlinear function of the
+input onto the virtual ground and through the ph1 charge amplifier into C2.
+The static transfer of the amplifier alone was also measured (a DC sweep of
+the ``ota`` with its ``cmfb`` and a common-mode servo as in ``loop``, by a
+scratch deck): its gain falls by 2.5 % between 0 and 0.5 V of differential
+output at ff_hot, which makes harmonics of a few microvolts, not hundreds.
+
+The fix gives N02 a virtual-ground switch on its top plate
+that opens on ph1e, and moves its input switch to ph1, as every other
+branch has it. In ph2 both plates float, so N02 still delivers N02 (v(k) -
+v(k-1)) in each ph1 and the charge model is unchanged; the input switch's
+charge now lands on a plate whose other side floats, and leaves the
+virtual ground alone. It adds two switches a section.
+
+Its records at 200 Hz follow in 16.8.

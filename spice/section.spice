@@ -10,7 +10,7 @@
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
++ g2p g2n c2p_b c2n_b n02p_t n02p_b n02n_t n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b
 
 * ============================================================================
@@ -55,9 +55,16 @@ XR1o    o1p    o1n    int_rst int_rstb vdd vss tgate
 XC2p    o2p    c2p_b  ph2  ph2b  vdd vss tgate
 XC2n    o2n    c2n_b  ph2  ph2b  vdd vss tgate
 
-* N02: input plate on the input in ph1 only, so a continuous input acts as a held one
-XN02p   inp    n02p_b ph1e ph1eb vdd vss tgate
-XN02n   inn    n02n_b ph1e ph1eb vdd vss tgate
+* N02: on the input and the virtual ground in ph1 only, floating in ph2, so
+* a continuous input acts as a held one and C2 takes N02 (v(k) - v(k-1)).
+* The top plate opens first, on ph1e, so the input switch's channel charge,
+* which follows the input, stays off the virtual ground; with the input
+* switch alone opening on ph1e it went into the ph1 charge amplifier and made
+* most of the section's distortion (Design Notes section 16).
+XN02p   inp    n02p_b ph1  ph1b  vdd vss tgate
+XN02n   inn    n02n_b ph1  ph1b  vdd vss tgate
+XN02pg  g2p    n02p_t ph1e vss           vgsw
+XN02ng  g2n    n02n_t ph1e vss           vgsw
 
 * alpha: feedback in ph1, dumps into C2 in ph2
 XALpo   o2p    alphap_b ph1 ph1b vdd vss tgate
@@ -133,11 +140,11 @@ XCRo    outp   outn   ph2  ph2b  vdd vss tgate
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
++ g2p g2n c2p_b c2n_b n02p_t n02p_b n02n_t n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
++ g2p c2p_b g2n c2n_b n02p_t n02p_b n02n_t n02n_b g2p alphap_b g2n alphan_b
 + betap_t betap_b betan_t betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
 + g3p crp_b g3n crn_b caparray1
 .ends section1
@@ -150,11 +157,11 @@ Xcaps
 + int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 Xcore vdd vss inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst int_rstb preset presetb hold holdb en enb vcmi vcmo ibias1 ibias2 ibias3
 + g1p g1n o1p o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p g2n c2p_b c2n_b n02p_b n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
++ g2p g2n c2p_b c2n_b n02p_t n02p_b n02n_t n02n_b alphap_b alphan_b betap_t betap_b betan_t betan_b
 + i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b g3p g3n crp_b crn_b section
 Xcaps
 + g1p o1p g1n o1n s01p_t s01p_b s01n_t s01n_b s21p_t s21p_b s21n_t s21n_b
-+ g2p c2p_b g2n c2n_b g2p n02p_b g2n n02n_b g2p alphap_b g2n alphan_b
++ g2p c2p_b g2n c2n_b n02p_t n02p_b n02n_t n02n_b g2p alphap_b g2n alphan_b
 + betap_t betap_b betan_t betan_b i12p_t i12p_b i12n_t i12n_b s22p_t s22p_b s22n_t s22n_b
 + g3p crp_b g3n crn_b caparray2
 .ends section2
