@@ -1738,6 +1738,12 @@ their window-to-window scatter is the solver's. The cause lies elsewhere,
 and 16.7 finds it; the beta reset stands on its own as the fix of the
 virtual ground and the input pair's headroom at ss_cold.
 
+``make tone-long TONE_CORNERS=tt,ss_cold,ff_hot`` on that circuit was
+started again with these records and stopped after 194 minutes, at 9.2 to
+10.2 ms of its 12.2 ms, to leave the machine to the clean-clone CI run of
+the next change (16.7); its windows were never read. The channel's records
+at 12.2 ms therefore remain to be run, on the circuit of 16.7.
+
 16.6 A fitted distortion for one period
 ---------------------------------------
 
@@ -1819,3 +1825,51 @@ charge now lands on a plate whose other side floats, and leaves the
 virtual ground alone. It adds two switches a section.
 
 Its records at 200 Hz follow in 16.8.
+
+16.8 The records of the N02 top-plate switch
+--------------------------------------------
+
+The section with N02's top-plate switch (commit 8b16933's
+``spice/section.spice`` with the benches of commit 6def0fc) was run over
+6.2 ms at ``accuracy=1`` at the three corners (``make section-tone
+RECORD=6.2m ACCURACY=1``, 77 CPU-minutes a run, the three together in
+99 minutes on a machine shared with a clean-clone CI run), and read with the fitted distortion of 16.6:
+
+.. list-table:: Fitted distortion, 200 Hz, ``accuracy=1`` (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Section 2's output, beta reset (12.2 ms)
+     - Section 2's output, N02 top-plate switch (6.2 ms)
+     - Section 1's output, beta reset
+     - Section 1's output, N02 top-plate switch
+   * - ff_hot
+     - -56.31
+     - -68.34
+     - -60.49
+     - -70.64
+   * - tt
+     - -63.06
+     - -61.88
+     - -65.66
+     - -66.15
+   * - ss_cold
+     - -61.85
+     - -56.98
+     - -67.02
+     - -60.26
+
+The change takes 12 dB off ff_hot, where N02's input switch dominated, but
+leaves tt where it was and makes ss_cold 4.9 dB worse, with a large fifth
+harmonic there (178 uV in section 1's output, third 447 uV). The worst
+corner moves from -56.3 dB (ff_hot) to -57.0 dB (ss_cold); the target of
+-70 dB is missed at every corner but ff_hot's section 1. The rise at
+ss_cold is not explained yet. One reading that fits it is still the
+charge of a switch: the top-plate switch's own channel charge, constant in
+itself, divides between the virtual ground and N02 in a ratio set by the
+input switch's on-resistance in series with N02, which follows the input
+and is highest near mid-supply at ss, 1.62 V, -40 C. Neither this nor the
+second integrator's other unswitched plates (C2's, alpha's) has been tested
+by a run. The change stays in as the rule of bottom-plate sampling that
+every other branch follows; the third attempt is to find the source at tt
+and ss_cold with the same switch variants at those corners.

@@ -409,9 +409,25 @@ its fix and the run that covers it (Design Notes section 16).
      - Serious
      - The growth is the solver's: at the reference the section of commit
        2e817f2 read -55.04 dB in every window from 8 to 12 ms, against -61.6
-       to -62.1 dB at the defaults. That -55 dB is the circuit's, with the
-       virtual ground of D1 in place; after the change of D1 the defaults
-       read -67.3 to -68.7 dB, and the distortion-accuracy records did not
-       finish.
-     - Design Notes 16.3 and 16.5; ``tone_distortion`` in
+       to -62.1 dB at the defaults. That -55 dB is the circuit's. After the
+       change of D1 the section at the distortion accuracy reads -56.3 dB at
+       ff_hot, -63.2 dB at tt and -61.9 dB at ss_cold in every window of
+       12.2 ms: no growth, but far above the target of -70 dB; D5 gives the
+       cause.
+     - Design Notes 16.3, 16.5 and 16.6; ``tone_distortion`` in
        ``signoff/pending`` while the target of -70 dB is not shown.
+   * - D5
+     - (Found in this work, not by the review.) N02's input switch opened on
+       ph1e with N02's other plate wired to the second virtual ground, so its
+       channel charge, a nonlinear function of the input, went into the ph1
+       charge amplifier each cycle; it made most of the distortion at ff_hot.
+     - Serious
+     - N02 gets a virtual-ground switch on its top plate that opens on ph1e,
+       and its input switch moves to ph1, as in every other branch; the
+       charge model is unchanged.
+     - Variants at 1 kHz, ff_hot (Design Notes 16.7): -68.3 dB before, -79.4 dB
+       with N02's input switch ideal, -80.8 dB with every switch ideal,
+       -84.7 dB with the fix. At 200 Hz (6.2 ms, 16.8) the fix takes ff_hot
+       from -56.3 to -68.3 dB, leaves tt at -61.9 dB and makes ss_cold
+       worse, -57.0 against -61.9 dB, for a reason not yet found. ``make
+       tone-long`` has not been run on the fix.

@@ -32,7 +32,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 58d05ce, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit 8b16933, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -40,14 +40,14 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.90 dB | -5.84 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.66 dB | not judged | not judged | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | +0.019 to +0.056 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 6 / 7 cycles | 5 / 6 cycles | `wake` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.89 dB | -5.83 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.52 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.057 to +0.024 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 9 / 7 cycles | 5 / 6 cycles | `wake` |
 | Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 4 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 3 / 3 cycles | 4 / 4 cycles | `wake` |
-| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 6 of 8 samples below (not met) | not run | not run | `dcgain` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 12 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 1 / 3 cycles | 4 / 4 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -3 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
@@ -58,24 +58,36 @@ measured.
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 6 / 7 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 9 / 7 cycles | 5 / 6 cycles | `wake` |
 
-The output offset over the eight mismatch samples is -18.7 to +8.5 mV at tt
-(same run), against -24.8 to +33.3 mV before the second integrator's beta
-capacitor was reset to the references (Design Notes section 16). That run
-shared the machine with five long simulations, so its time is no cost
-record (section 5). The `loop` and `startup` rows read the same worst
-figures as in the run of 39a9298, and neither their blocks nor their decks
-changed; their per-corner figures above are from that run. In this run wake
-case 2 at ss_cold released the integrators on time (ready at 8.95 cycles,
-as at tt); in the run of 39a9298 ngspice let the sequencer's register skip
-a state at the release of its reset there, so case 2 took 9 cycles with a
-margin of 0 (`reset_release` in `signoff/pending`, Design Notes section 15),
-which this run does not show but which no change has removed. A full-scale
+The output offset over the eight mismatch samples is -20.1 to +27.8 mV at tt
+(same run; -18.7 to +8.5 mV in the run of 58d05ce and -24.8 to +33.3 mV
+before the beta reset, Design Notes section 16). The four switches that
+commit 8b16933 adds to each section draw their own mismatch and move the
+draws of the devices after them, so its eight samples are other dies than
+those of 58d05ce, and the two runs' samples cannot be compared one by one.
+That run (3542 s) shared the machine with three long section simulations,
+so its time is no cost record (section 5). The `loop` and `startup` rows
+read the same worst figures as in the run of 39a9298, and neither their
+blocks nor their decks changed; their per-corner figures above are from that
+run. In this run wake case 1 at ss_cold raised `ready` one period later than
+at tt (9.35 against 8.35 cycles) and took 9 cycles with a margin of 1; that
+run's sequencer nodes are not saved, so whether it is the state change at
+the reset's release that `reset_release` in `signoff/pending` records
+(Design Notes section 15; case 2 at ss_cold in the run of 39a9298) is not
+known. A full-scale
 200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot and ff,
 1.98 V, 27 C with the transistor sequencer (`make tone-long` of commit
-39a9298, Design Notes section 15); the 12.2 ms records of the distortion
-are in Design Notes section 16. The
+39a9298, Design Notes section 15). The specification judges distortion on the
+model, which is not built; in transistors, outside CI, section 1 with
+section 2 as its load read -56.3 dB at ff_hot, -63.2 dB at tt and -61.9 dB
+at ss_cold at the distortion accuracy in every window of 12.2 ms (schematic,
+commit 58d05ce's circuit, `make section-tone ACCURACY=1`). Most of it was
+the channel charge of N02's input switch reaching the second virtual
+ground; with N02's top-plate switch (commit 8b16933) the same bench over
+6.2 ms reads -68.3 dB at ff_hot, -61.9 dB at tt and -57.0 dB at
+ss_cold (the fitted distortion, Design Notes sections
+16.5 to 16.8). `make tone-long` has not been run on that circuit. The
 crossings of the supply, temperature and passive ranges, and the mismatch
 samples at ss_cold and ff_hot, were run outside CI and are in the design
 notes (sections 11 and 12).
@@ -172,6 +184,9 @@ switches more a section) and the figures of the channel benches. Its
 clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
 passed in 3440 s while five long simulations shared the machine, and that
 of commit c88b6c9 (README, datasheet and pending rows only) in 4375 s with
-the same figures in every row; neither is a cost record, and the table
-above, from 39a9298, has not been measured again; `ci_time` stays open with
-the figures of 39a9298.
+the same figures in every row. Commit 8b16933 (N02's top-plate switch, two
+switches more a section) passed its clean-clone run in 3542 s, its benches
+taking 258 CPU-minutes of the run's user time, while three long section
+simulations shared the machine. None of these is a cost record, and the
+table above, from 39a9298, has not been measured again; `ci_time` stays
+open with the figures of 39a9298.
