@@ -185,8 +185,7 @@ clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
 passed in 3440 s while five long simulations shared the machine, and that
 of commit c88b6c9 (README, datasheet and pending rows only) in 4375 s with
 the same figures in every row. Commit 8b16933 (N02's top-plate switch, two
-switches more a section) passed its clean-clone run in 3542 s, its benches
-taking 258 CPU-minutes of the run's user time, while three long section
-simulations shared the machine. None of these is a cost record, and the
+switches more a section) passed its clean-clone run in 3542 s, with 258 CPU-minutes of user time in
+all, while three long section simulations shared the machine. None of these is a cost record, and the
 table above, from 39a9298, has not been measured again; `ci_time` stays
 open with the figures of 39a9298.
