@@ -1873,3 +1873,18 @@ second integrator's other unswitched plates (C2's, alpha's) has been tested
 by a run. The change stays in as the rule of bottom-plate sampling that
 every other branch follows; the third attempt is to find the source at tt
 and ss_cold with the same switch variants at those corners.
+
+A first step of it was run at tt with the 1 kHz tone (2 ms, ``accuracy=1``,
+the same scratch variants and fit as in 16.7): section 1's output reads
+-75.5 dB with commit 8b16933's switches and -87.6 dB with every switch
+ideal, so at tt too the switches, not the amplifiers, make the distortion
+that is left. At ss_cold with the 1 kHz tone section 1's output reads
+-65.5 dB with the beta reset alone (commit 6def0fc), -76.2 dB with N02's
+top-plate switch and -92.6 dB with every switch ideal; the fifth harmonic
+rose from 5 to 42 uV with the top-plate switch while the third fell from
+190 to 36 uV. So at 1 kHz the change helps at ss_cold as well, and the fifth
+harmonic that it adds is the part that outweighs its gain at 200 Hz, a
+sharper nonlinearity than a body effect gives, which fits the charge split
+above (a transmission gate's resistance has its peak near mid-supply at ss,
+1.62 V, -40 C). A smaller top-plate switch, which carries less channel
+charge to split, is the next variant to run.
