@@ -1690,7 +1690,8 @@ that order that has not been checked (``tone_reference`` in
 The section after the change was then run at ``accuracy=1`` at the three
 corners over 12.2 ms (``make section-tone ACCURACY=1
 SECTION_CORNERS=ff_hot,tt,ss_cold``, commit 58d05ce's circuit, one thread a
-run on an otherwise quiet machine, 134 CPU-minutes a run). The distortion
+run, sharing the machine with other long runs, up to ten processes on eight
+cores at times, 134 CPU-minutes a run). The distortion
 does not grow at any corner, but it is the circuit's and it is far above the
 target: the change of 16.1 holds the virtual ground, and it left the
 distortion where it was.
@@ -1732,8 +1733,8 @@ distortion where it was.
      - -67.03 to -67.09
 
 At ff_hot the section read -55.04 dB at the reference before the change and
--56.31 dB at ``accuracy=1`` after it. The defaults had read -67 to -72 dB
-at these corners (16.3): they understate the distortion by 6 to 11 dB, and
+-56.31 dB at ``accuracy=1`` after it. The defaults had read -65.6 to -73.5 dB
+at these corners (16.3): they understate the distortion by 4 to 12 dB, and
 their window-to-window scatter is the solver's. The cause lies elsewhere,
 and 16.7 finds it; the beta reset stands on its own as the fix of the
 virtual ground and the input pair's headroom at ss_cold.
@@ -1766,7 +1767,7 @@ then belongs to the fit instead of spoiling it, and one period after
   -61.85 dB from 12.2 ms at ff_hot, tt and ss_cold, within 0.15 dB of every
   window; a separate 6.2 ms run at ff_hot reads -56.30 dB.
 
-Shorter fits (a half to four fifths of a period) are ill-conditioned and
+Shorter fits (two fifths to four fifths of a period) are ill-conditioned and
 read nonsense, so a record needs at least 6.2 ms, and a shorter one fails.
 ``make section-tone RECORD=6.2m`` is therefore the bench for a design
 attempt (68 CPU-minutes a corner); the records at 12.2 ms remain the ones
@@ -1810,15 +1811,18 @@ rule of bottom-plate sampling: its top plate was wired to the second
 virtual ground for good, and its input switch opened on ph1e while the
 amplifier still held that virtual ground through alpha. The channel charge
 of a transmission gate follows the voltage it passes, and not linearly,
-since the NMOS's threshold moves with its source (body effect), so each ph1 put a charge that is a nonlinear function of the
-input onto the virtual ground and through the ph1 charge amplifier into C2.
+since the NMOS's threshold moves with its source (body effect), so each
+ph1 put a charge that is a nonlinear function of the input onto the virtual
+ground and through the ph1 charge amplifier into C2.
 The static transfer of the amplifier alone was also measured (a DC sweep of
 the ``ota`` with its ``cmfb`` and a common-mode servo as in ``loop``, by a
 scratch deck): its gain falls by 2.5 % between 0 and 0.5 V of differential
-output at ff_hot, which makes harmonics of a few microvolts, not hundreds.
+output at ff_hot; by an estimate of the finite-gain error that this leaves
+on the virtual ground, not by a run, that is worth microvolts of harmonics,
+not hundreds.
 
-The fix gives N02 a virtual-ground switch on its top plate
-that opens on ph1e, and moves its input switch to ph1, as every other
+The fix gives N02 a virtual-ground switch on its top plate that opens on
+ph1e, and moves its input switch to ph1, as every other
 branch has it. In ph2 both plates float, so N02 still delivers N02 (v(k) -
 v(k-1)) in each ph1 and the charge model is unchanged; the input switch's
 charge now lands on a plate whose other side floats, and leaves the
@@ -1833,7 +1837,8 @@ The section with N02's top-plate switch (commit 8b16933's
 ``spice/section.spice`` with the benches of commit 6def0fc) was run over
 6.2 ms at ``accuracy=1`` at the three corners (``make section-tone
 RECORD=6.2m ACCURACY=1``, 77 CPU-minutes a run, the three together in
-99 minutes on a machine shared with a clean-clone CI run), and read with the fitted distortion of 16.6:
+99 minutes on a machine shared with a clean-clone CI run), and read with
+the fitted distortion of 16.6:
 
 .. list-table:: Fitted distortion, 200 Hz, ``accuracy=1`` (dB)
    :header-rows: 1
@@ -1882,8 +1887,8 @@ that is left. At ss_cold with the 1 kHz tone section 1's output reads
 -65.5 dB with the beta reset alone (commit 6def0fc), -76.2 dB with N02's
 top-plate switch and -92.6 dB with every switch ideal; the fifth harmonic
 rose from 5 to 42 uV with the top-plate switch while the third fell from
-190 to 36 uV. So at 1 kHz the change helps at ss_cold as well, and the fifth
-harmonic that it adds is the part that outweighs its gain at 200 Hz, a
+190 to 36 uV. So at 1 kHz the change helps at ss_cold as well; why it does
+not at 200 Hz is not known. The fifth harmonic that it adds points at a
 sharper nonlinearity than a body effect gives, which fits the charge split
 above (a transmission gate's resistance has its peak near mid-supply at ss,
 1.62 V, -40 C). A smaller top-plate switch, which carries less channel

@@ -63,9 +63,9 @@ measured.
 The output offset over the eight mismatch samples is -20.1 to +27.8 mV at tt
 (same run; -18.7 to +8.5 mV in the run of 58d05ce and -24.8 to +33.3 mV
 before the beta reset, Design Notes section 16). The four switches that
-commit 8b16933 adds to each section draw their own mismatch and move the
-draws of the devices after them, so its eight samples are other dies than
-those of 58d05ce, and the two runs' samples cannot be compared one by one.
+commit 8b16933 adds to each section draw their own mismatch and can move the
+draws of the devices after them, so its eight samples need not be the dies
+of 58d05ce, and the two runs' samples are not compared one by one.
 That run (3542 s) shared the machine with three long section simulations,
 so its time is no cost record (section 5). The `loop` and `startup` rows
 read the same worst figures as in the run of 39a9298, and neither their
@@ -80,7 +80,7 @@ known. A full-scale
 1.98 V, 27 C with the transistor sequencer (`make tone-long` of commit
 39a9298, Design Notes section 15). The specification judges distortion on the
 model, which is not built; in transistors, outside CI, section 1 with
-section 2 as its load read -56.3 dB at ff_hot, -63.2 dB at tt and -61.9 dB
+section 2 as its load read, at section 2's output, -56.3 dB at ff_hot, -63.2 dB at tt and -61.9 dB
 at ss_cold at the distortion accuracy in every window of 12.2 ms (schematic,
 commit 58d05ce's circuit, `make section-tone ACCURACY=1`). Most of it was
 the channel charge of N02's input switch reaching the second virtual
@@ -185,7 +185,7 @@ clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
 passed in 3440 s while five long simulations shared the machine, and that
 of commit c88b6c9 (README, datasheet and pending rows only) in 4375 s with
 the same figures in every row. Commit 8b16933 (N02's top-plate switch, two
-switches more a section) passed its clean-clone run in 3542 s, with 258 CPU-minutes of user time in
-all, while three long section simulations shared the machine. None of these is a cost record, and the
-table above, from 39a9298, has not been measured again; `ci_time` stays
+switches more a section) passed its clean-clone run in 3542 s, with 258
+CPU-minutes of user time in all, while three long section simulations
+shared the machine. None of these is a cost record, and the table above, from 39a9298, has not been measured again; `ci_time` stays
 open with the figures of 39a9298.
