@@ -31,10 +31,10 @@ Rsn   dn   inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready)
+save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 tran 20n 2.45m 0 500n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
-wrdata dcgain.txt v(clk) vout v(xdut.int_rst) vcm v(en) v(ready)
+wrdata dcgain.txt v(clk) vout v(xdut.int_rst) vcm v(en) v(ready) v(xdut.gclk)
 .endc
 .end

@@ -28,7 +28,7 @@ Rsn   cm   inn 1k
 
 .control
 set num_threads=1
-save i(vdd) v(en) v(xdut.int_rst)
+save i(vdd) v(en) v(xdut.int_rst) v(clk) v(ready) v(xdut.gclk)
 tran 20n 1.0m 0 500n
 meas tran ion  avg i(vdd) from=0.2m to=0.3m
 meas tran ioffh avg i(vdd) from=0.55m to=0.65m
@@ -39,6 +39,6 @@ let idd_off_ua_low = -ioffl*1e6
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua_high"
 echo "idd_off_ua = $&idd_off_ua_low"
-wrdata power.txt v(en) v(xdut.int_rst)
+wrdata power.txt v(en) v(xdut.int_rst) v(clk) v(ready) v(xdut.gclk)
 .endc
 .end

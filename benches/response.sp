@@ -32,9 +32,9 @@ Rsn   t4n  inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en)
+save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 tran 20n 2.8m 0 500n
 let vout = v(outp) - v(outn)
-wrdata response.txt v(clk) vout v(xdut.int_rst) v(en)
+wrdata response.txt v(clk) vout v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 .endc
 .end

@@ -43,9 +43,9 @@ end
 if $&accuracy = 2
   option trtol=1 xtrtol=1 reltol=1e-4
 end
-save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en)
+save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 tran 20n $&stop 0 500n
 let vout = v(outp) - v(outn)
-wrdata tone.txt v(clk) vout v(xdut.int_rst) v(en)
+wrdata tone.txt v(clk) vout v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 .endc
 .end

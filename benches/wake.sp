@@ -35,13 +35,13 @@ Rsn   cm inn 1k
 
 .control
 set num_threads=1
-save v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst)
+save v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst) v(xdut.gclk)
 + v(xdut.xcore.xs1.g1p) v(xdut.xcore.xs1.g1n) v(xdut.xcore.xs1.o1p) v(xdut.xcore.xs1.o1n)
 + v(xdut.xcore.xs1.g2p) v(xdut.xcore.xs1.g2n) v(xdut.xcore.xs1.xcore.o2p) v(xdut.xcore.xs1.xcore.o2n) v(xdut.xcore.xs1.g3p) v(xdut.xcore.xs1.g3n) v(xdut.xcore.mid_p) v(xdut.xcore.mid_n)
 + v(xdut.xcore.xs2.g1p) v(xdut.xcore.xs2.g1n) v(xdut.xcore.xs2.o1p) v(xdut.xcore.xs2.o1n)
 + v(xdut.xcore.xs2.g2p) v(xdut.xcore.xs2.g2n) v(xdut.xcore.xs2.xcore.o2p) v(xdut.xcore.xs2.xcore.o2n) v(xdut.xcore.xs2.g3p) v(xdut.xcore.xs2.g3n)
 tran 20n $&stop 0 500n
-wrdata wake.txt v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst)
+wrdata wake.txt v(clk) v(en) v(vdd) v(outp) v(outn) v(ready) v(xdut.int_rst) v(xdut.gclk)
 
 * section 1 at the integrator release
 let s1_int1_in_cm = (v(xdut.xcore.xs1.g1p) + v(xdut.xcore.xs1.g1n)) / 2

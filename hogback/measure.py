@@ -118,6 +118,11 @@ def settle_index(values, final, tolerance):
 RESTART_EN_DELAY = 5e-6
 
 
+def _same_length(time, *columns):
+    if any(len(column) != len(time) for column in columns):
+        raise MeasureError("the columns differ in length from the time axis")
+
+
 def releases(time, reset, vdd):
     """Instants at which the integrator reset falls; at least one."""
     falls = edges(time, reset, vdd / 2, "fall")
@@ -135,10 +140,65 @@ def restarts(time, reset, enable, vdd):
     so en is read RESTART_EN_DELAY after each rise, when a falling en has
     ended its ramp.
     """
+    _same_length(time, reset, enable)
     first = releases(time, reset, vdd)[0]
     rises = edges(time, reset, vdd / 2, "rise")
     rises = rises[rises > first]
     return int(np.sum(np.interp(rises + RESTART_EN_DELAY, time, enable) > vdd / 2))
+
+
+def ready_rises(time, ready, vdd):
+    """Instants at which ready rises; at least one."""
+    rises = edges(time, ready, vdd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasureError("ready never rises")
+    return rises
+
+
+def ready_falls(time, ready, enable, vdd):
+    """Falls of ready with en high, after ready first rises.
+
+    en is read RESTART_EN_DELAY after each fall, as for restarts, so a fall
+    that follows en falling is a power-down.
+    """
+    _same_length(time, ready, enable)
+    first = ready_rises(time, ready, vdd)[0]
+    falls = edges(time, ready, vdd / 2, "fall")
+    falls = falls[falls > first]
+    return int(np.sum(np.interp(falls + RESTART_EN_DELAY, time, enable) > vdd / 2))
+
+
+def missing_gclk_periods(time, clock, gclk, ready, enable, vdd):
+    """Periods of clk in which gclk does not rise, with en high after ready rises.
+
+    A period runs from one fall of clk to the next, so the rise of clk and
+    the gclk rise that follows it lie in the same period for any gate delay
+    under half a period. A period is checked when it starts after a rise of
+    ready and en stays high from the latest such rise until
+    RESTART_EN_DELAY after the period ends. After a power-down that rise
+    precedes it, so the periods before ready rises again are not checked.
+    A record with no period to check fails.
+    """
+    _same_length(time, clock, gclk, ready, enable)
+    rises = ready_rises(time, ready, vdd)
+    falls = edges(time, clock, vdd / 2, "fall")
+    starts, ends = falls[:-1], falls[1:]
+
+    # latest ready rise before each period
+    latest = np.searchsorted(rises, starts, side="right") - 1
+    armed = rises[np.maximum(latest, 0)]
+
+    # en high from that rise to the delayed end
+    enable_falls = edges(time, enable, vdd / 2, "fall")
+    dropped = (np.searchsorted(enable_falls, ends + RESTART_EN_DELAY, side="right")
+               > np.searchsorted(enable_falls, armed, side="right"))
+    checked = (latest >= 0) & ~dropped & (np.interp(armed, time, enable) > vdd / 2)
+    if not checked.any():
+        raise MeasureError("no whole clock period with en high after ready rises")
+
+    gated = edges(time, gclk, vdd / 2, "rise")
+    counts = np.searchsorted(gated, ends) - np.searchsorted(gated, starts)
+    return int(np.sum(checked & (counts == 0)))
 
 
 def harmonics(times, values, fundamental, count=9):

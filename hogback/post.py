@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """python3 -m hogback.post BENCH [--case RUN], run in the bench's run folder
 or with SIGNOFF_DIR set. Prints figures as 'name = value' lines, the count of
-sequence restarts first."""
+sequence faults (restarts) first."""
 
 import os
 import sys
@@ -359,11 +359,14 @@ def section_tone(time, columns, vdd):
     return figures
 
 
-# columns written by each bench, and which of them are the integrator reset
-# and en, for the restart count
-COLUMNS = {"response": 4, "dcgain": 6, "wake": 7, "power": 2, "tone": 4, "section_tone": 25}
+# columns written by each bench, which of them are the integrator reset and
+# en, and which are clk, ready and gclk, for the count of sequence faults.
+# section_tone has no sequencer, so it counts the restarts alone.
+COLUMNS = {"response": 6, "dcgain": 7, "wake": 8, "power": 5, "tone": 6, "section_tone": 25}
 RESET_ENABLE = {"response": (2, 3), "dcgain": (2, 4), "wake": (6, 1), "power": (1, 0), "tone": (2, 3),
                 "section_tone": (3, 4)}
+CLOCK_READY_GCLK = {"response": (0, 4, 5), "dcgain": (0, 5, 6), "wake": (0, 5, 7), "power": (2, 3, 4),
+                    "tone": (0, 4, 5)}
 
 
 def main(argv):
@@ -384,15 +387,23 @@ def main(argv):
     if bench == "wake":
         figures = wake(time, columns, vdd, case)
     elif bench == "dcgain":
-        figures = dcgain(time, *columns, vdd)
+        figures = dcgain(time, *columns[:6], vdd)
     elif bench == "response":
         figures = list(response(time, *columns[:2], vdd).items())
     elif bench == "tone":
         figures = tone(time, *columns[:3], vdd)
     elif bench == "section_tone":
         figures = section_tone(time, columns, vdd)
+
+    # sequence faults
     reset, enable = (columns[k] for k in RESET_ENABLE[bench])
-    figures.insert(0, ("restarts", measure.restarts(time, reset, enable, vdd)))
+    count = measure.restarts(time, reset, enable, vdd)
+    parts = []
+    if bench in CLOCK_READY_GCLK:
+        clock, ready, gclk = (columns[k] for k in CLOCK_READY_GCLK[bench])
+        parts = [("ready_falls", measure.ready_falls(time, ready, enable, vdd)),
+                 ("missing_gclk_periods", measure.missing_gclk_periods(time, clock, gclk, ready, enable, vdd))]
+    figures[:0] = [("restarts", count + sum(value for _, value in parts))] + parts
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

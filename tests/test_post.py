@@ -241,7 +241,7 @@ def test_main_refuses_unknown_wake_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         post.main(["wake", "--case", "three"])
-    (tmp_path / "wake.txt").write_text("".join(f"{k}e-6 0 " * 7 + "\n" for k in range(10)))
+    (tmp_path / "wake.txt").write_text("".join(f"{k}e-6 0 " * 8 + "\n" for k in range(10)))
     with pytest.raises(measure.MeasureError):
         post.main(["wake", "--case", "5"])
 
@@ -280,6 +280,109 @@ def test_restarts_need_a_release():
     time = np.arange(0, 10e-6, 0.1e-6)
     with pytest.raises(measure.MeasureError):
         measure.restarts(time, np.full_like(time, VDD), np.full_like(time, VDD), VDD)
+
+
+# ============================================================================
+# Falls of ready and missing gclk periods
+# ============================================================================
+GATE_DELAY = 100e-9
+
+
+def sequence_record(enables=((0, 99),), missing=(), stuck=0.0, drops=(), periods=40):
+    """clk, gclk, ready and en of a channel run, with times in clock periods.
+
+    clk is high in the first half of each period. For each (on, off) of
+    enables, en is high from on until 0.4 us after off, as in the power
+    bench, gclk follows clk GATE_DELAY late from the third rise of clk after
+    on, and ready rises seven periods after gclk starts; both stop at off.
+    gclk is held at stuck through its periods listed in missing, and ready
+    is low over each (start, stop) of drops.
+    """
+    time = np.arange(0, periods / FCLK, 0.002 / FCLK)
+    cycles = time * FCLK
+    clock = np.where(cycles % 1.0 < 0.5, VDD, 0.0)
+    delayed = cycles - GATE_DELAY * FCLK
+    gclk, ready, enable = (np.zeros_like(time) for _ in range(3))
+    for on, off in enables:
+        enable[(cycles >= on) & (cycles < off + 0.4e-6 * FCLK)] = VDD
+        first = np.ceil(on) + 2
+        gclk[(delayed >= first) & (cycles < off) & (delayed % 1.0 < 0.5)] = VDD
+        ready[(delayed >= first + 7) & (cycles < off)] = VDD
+    for period in missing:
+        gclk[np.floor(delayed) == period] = stuck
+    for start, stop in drops:
+        ready[(cycles >= start) & (cycles < stop)] = 0.0
+    return time, clock, gclk, ready, enable
+
+
+def sequence_faults(time, clock, gclk, ready, enable):
+    return (measure.ready_falls(time, ready, enable, VDD),
+            measure.missing_gclk_periods(time, clock, gclk, ready, enable, VDD))
+
+
+def test_clean_sequence_counts_nothing():
+    assert sequence_faults(*sequence_record()) == (0, 0)
+
+
+@pytest.mark.parametrize("drops, count", [([(20.3, 40)], 1), ([(20.3, 24.1)], 1),
+                                          ([(15.3, 17.1), (30.3, 31.1)], 2)])
+def test_ready_falls_with_en_high(drops, count):
+    assert sequence_faults(*sequence_record(drops=drops)) == (count, 0)
+
+
+@pytest.mark.parametrize("missing, stuck", [((20,), 0.0), ((20, 21, 22), 0.0), ((20, 21, 22), VDD),
+                                            ((12, 13, 14, 15, 16), 0.0)])
+def test_missing_gclk_periods_counted_exactly(missing, stuck):
+    assert sequence_faults(*sequence_record(missing=missing, stuck=stuck)) == (0, len(missing))
+
+
+def test_power_down_is_no_sequence_fault():
+    assert sequence_faults(*sequence_record(enables=[(0, 30.3)])) == (0, 0)
+
+
+def test_sequence_after_a_second_enable():
+    # gclk is missing from 20.3 to 27.1 and ready is low until 34.1, all
+    # after en fell, then gclk misses two periods with en high
+    enables = [(0, 20.3), (24.6, 99)]
+    assert sequence_faults(*sequence_record(enables=enables, periods=60)) == (0, 0)
+    assert sequence_faults(*sequence_record(enables=enables, missing=(45, 46), periods=60)) == (0, 2)
+
+
+def test_sequence_faults_refuse_bad_records():
+    time, clock, gclk, ready, enable = sequence_record()
+    with pytest.raises(measure.MeasureError):
+        sequence_faults(time, clock, gclk, np.zeros_like(ready), enable)
+    for column in range(1, 5):
+        record = [time, clock, gclk, ready, enable]
+        record[column] = record[column][:-1]
+        with pytest.raises(measure.MeasureError):
+            sequence_faults(*record)
+    with pytest.raises(measure.MeasureError):
+        measure.missing_gclk_periods(time, np.full_like(clock, VDD), gclk, ready, enable, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.missing_gclk_periods(time, clock, gclk, ready, np.where(ready > 0, 0.0, VDD), VDD)
+
+
+def write_record(path, time, columns):
+    path.write_text("".join(" ".join(f"{t:.9e} {value:.9e}" for value in row) + "\n"
+                            for t, row in zip(time, np.column_stack(columns))))
+
+
+def test_main_adds_the_sequence_faults_to_the_restarts(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, clock, gclk, ready, enable = sequence_record(missing=(21, 22, 23), drops=[(20.3, 27.1)])
+    reset = np.where(time < 3 / FCLK, VDD, 0.0)
+    write_record(tmp_path / "power.txt", time, [enable, reset, clock, ready, gclk])
+    post.main(["power"])
+    assert capsys.readouterr().out.splitlines() == ["restarts = 4", "ready_falls = 1", "missing_gclk_periods = 3"]
+
+
+def test_main_refuses_a_record_without_the_sequence_columns(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, _, _, _, enable = sequence_record()
+    write_record(tmp_path / "power.txt", time, [enable, np.where(time < 3 / FCLK, VDD, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        post.main(["power"])
 
 
 # ============================================================================
