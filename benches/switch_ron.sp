@@ -1,4 +1,4 @@
-on-resistance and off leakage of tgate and vgsw
+On-resistance and off leakage of tgate, vgsw and vgsw_wide
 * ----------------------------------------------------------------------------
 * switch_ron.sp  switch on-resistance and off-leakage testbench
 * ----------------------------------------------------------------------------
@@ -15,8 +15,10 @@ vsup   vdd      0        {vdd}
 vnode  node     0        0.9
 ion    node     ta       1u
 ivg    node     va       1u
+ivw    node     wa       1u
 xton   ta       node     vdd      0        vdd      0        tgate
 xvon   va       node     vdd      0        vgsw
+xwon   wa       node     vdd      0        vgsw_wide
 
 * ============================================================================
 * Switches off, 0.9 V across
@@ -32,17 +34,22 @@ xvoff  highv    lowv     0        0        vgsw
 
 .control
 set num_threads=1
-dc vnode 0.4 1.4 0.01
-let rt = (v(ta) - v(node))/1u
+dc vnode 0.5 1.15 0.05
+let rt = (v(ta) - v(node))/1u/1k
+print rt
 meas dc tgate_ron_kohm max rt
-let tgate_ron_kohm = tgate_ron_kohm/1k
 echo "tgate_ron_kohm = $&tgate_ron_kohm"
 
-dc vnode 0.3 0.7 0.01
-let rv = (v(va) - v(node))/1u
+* the narrow switch only sees the virtual grounds near vcmi
+dc vnode 0.3 0.55 0.01
+let rv = (v(va) - v(node))/1u/1k
 meas dc vgsw_ron_kohm max rv
-let vgsw_ron_kohm = vgsw_ron_kohm/1k
 echo "vgsw_ron_kohm = $&vgsw_ron_kohm"
+
+dc vnode 0.3 0.7 0.01
+let rw = (v(wa) - v(node))/1u/1k
+meas dc vgsw_wide_ron_kohm max rw
+echo "vgsw_wide_ron_kohm = $&vgsw_wide_ron_kohm"
 
 op
 let tgate_off_pa = abs(i(vlowt))*1e12

@@ -4,7 +4,8 @@
 * Amplifier polarity: outp - outn follows inp - inn, so each p-path summing
 * node is the amplifier's inn and each n-path node its inp.
 * Switches on a top plate open on the early phase (bottom-plate sampling),
-* switches on a bottom plate on the main phase.
+* switches on a bottom plate on the main phase. Beta's top plate, reset
+* every ph2, is the exception.
 
 .subckt section vdd vss inp inn outp outn
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
@@ -44,8 +45,8 @@ XS21pg  g1p    s21p_t ph2e vss           vgsw
 XS21ng  g1n    s21n_t ph2e vss           vgsw
 
 * reset
-XR1pg   vcmi   g1p    int_rst vss        vgsw
-XR1ng   vcmi   g1n    int_rst vss        vgsw
+XR1pg   vcmi   g1p    int_rst vss        vgsw_wide
+XR1ng   vcmi   g1n    int_rst vss        vgsw_wide
 XR1o    o1p    o1n    int_rst int_rstb vdd vss tgate
 
 * ============================================================================
@@ -77,19 +78,23 @@ XALnc   vcmo   alphan_b ph2 ph2b vdd vss tgate
 * but its common-mode charge is the one the virtual ground and the output
 * hold in ph1, so ph1 no longer moves the virtual ground off vcmi; the short
 * moved beta's common-mode charge onto it each ph1 (Design Notes section 16).
-* The plate on the virtual ground opens on the early phase; two switches in
-* parallel halve the resistance in series with beta (up to 3.7 pF) in the
-* feedback of the ph1 charge amplifier.
+* The plate on the virtual ground opens with the main phase, after N02's
+* top plate, so the charge that N02's switch leaves on the virtual ground is
+* shared by alpha and beta and mostly leaves with beta's reset; opened on
+* ph1e with N02 it went whole into C2. At the end of ph1 both of beta's
+* plates sit near the references, so its own switches' charge is nearly
+* constant. Two switches in parallel halve the resistance in series with
+* beta (up to 3.7 pF) in the feedback of the ph1 charge amplifier.
 XBEpo   o2p    betap_b ph1 ph1b  vdd vss tgate
 XBEno   o2n    betan_b ph1 ph1b  vdd vss tgate
 XBEpc   vcmo   betap_b ph2 ph2b  vdd vss tgate
 XBEnc   vcmo   betan_b ph2 ph2b  vdd vss tgate
-XBEpg0  g2p    betap_t ph1e vss          vgsw
-XBEpg1  g2p    betap_t ph1e vss          vgsw
-XBEng0  g2n    betan_t ph1e vss          vgsw
-XBEng1  g2n    betan_t ph1e vss          vgsw
-XBEps   vcmi   betap_t ph2e vss          vgsw
-XBEns   vcmi   betan_t ph2e vss          vgsw
+XBEpg0  g2p    betap_t ph1  vss          vgsw_wide
+XBEpg1  g2p    betap_t ph1  vss          vgsw_wide
+XBEng0  g2n    betan_t ph1  vss          vgsw_wide
+XBEng1  g2n    betan_t ph1  vss          vgsw_wide
+XBEps   vcmi   betap_t ph2e vss          vgsw_wide
+XBEns   vcmi   betan_t ph2e vss          vgsw_wide
 
 * I12: samples the first integrator in ph1, into C2 in ph2
 XI12pi  o1p    i12p_b ph1  ph1b  vdd vss tgate
@@ -112,8 +117,8 @@ XS22pg  g2p    s22p_t ph2e vss           vgsw
 XS22ng  g2n    s22n_t ph2e vss           vgsw
 
 * reset
-XR2pg   vcmi   g2p    int_rst vss        vgsw
-XR2ng   vcmi   g2n    int_rst vss        vgsw
+XR2pg   vcmi   g2p    int_rst vss        vgsw_wide
+XR2ng   vcmi   g2n    int_rst vss        vgsw_wide
 XR2o    o2p    o2n    int_rst int_rstb vdd vss tgate
 
 * ============================================================================
