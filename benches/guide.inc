@@ -19,7 +19,12 @@
 * edge near. xmu below 0.5 (0.5 is the pure trapezoidal rule and 0 backward
 * Euler) damps it: 0.4 still let state_3 drop for one step in wake case 1
 * at tt, 0.3 and 0.25 did not (Design Notes section 15).
-.options xmu=0.25
+*
+* xmu only moved that fault from flop to flop. Its cause is that the
+* truncation-error test on a charge adds chgtol (1e-14 C by default), more
+* than the whole charge of a cell's node, so the step control cannot see a
+* flop switch; 1e-16 C lets it see them (Design Notes section 17).
+.options xmu=0.25 chgtol=1e-16
 
 .subckt guide start=0 periods=1e6
 .param gs={(clk_edge+3n)/16}
