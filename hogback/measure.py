@@ -123,12 +123,23 @@ def _same_length(time, *columns):
         raise MeasureError("the columns differ in length from the time axis")
 
 
+def _edges_or_fail(time, line, vdd, direction, message):
+    found = edges(time, line, vdd / 2, direction)
+    if len(found) == 0:
+        raise MeasureError(message)
+    return found
+
+
+def _with_enable(time, line, enable, vdd, first, direction):
+    """Edges of line after first, with en still high RESTART_EN_DELAY later."""
+    found = edges(time, line, vdd / 2, direction)
+    found = found[found > first]
+    return int(np.sum(np.interp(found + RESTART_EN_DELAY, time, enable) > vdd / 2))
+
+
 def releases(time, reset, vdd):
     """Instants at which the integrator reset falls; at least one."""
-    falls = edges(time, reset, vdd / 2, "fall")
-    if len(falls) == 0:
-        raise MeasureError("the integrators are never released")
-    return falls
+    return _edges_or_fail(time, reset, vdd, "fall", "the integrators are never released")
 
 
 def restarts(time, reset, enable, vdd):
@@ -141,18 +152,12 @@ def restarts(time, reset, enable, vdd):
     ended its ramp.
     """
     _same_length(time, reset, enable)
-    first = releases(time, reset, vdd)[0]
-    rises = edges(time, reset, vdd / 2, "rise")
-    rises = rises[rises > first]
-    return int(np.sum(np.interp(rises + RESTART_EN_DELAY, time, enable) > vdd / 2))
+    return _with_enable(time, reset, enable, vdd, releases(time, reset, vdd)[0], "rise")
 
 
 def ready_rises(time, ready, vdd):
     """Instants at which ready rises; at least one."""
-    rises = edges(time, ready, vdd / 2, "rise")
-    if len(rises) == 0:
-        raise MeasureError("ready never rises")
-    return rises
+    return _edges_or_fail(time, ready, vdd, "rise", "ready never rises")
 
 
 def ready_falls(time, ready, enable, vdd):
@@ -162,10 +167,7 @@ def ready_falls(time, ready, enable, vdd):
     that follows en falling is a power-down.
     """
     _same_length(time, ready, enable)
-    first = ready_rises(time, ready, vdd)[0]
-    falls = edges(time, ready, vdd / 2, "fall")
-    falls = falls[falls > first]
-    return int(np.sum(np.interp(falls + RESTART_EN_DELAY, time, enable) > vdd / 2))
+    return _with_enable(time, ready, enable, vdd, ready_rises(time, ready, vdd)[0], "fall")
 
 
 def missing_gclk_periods(time, clock, gclk, ready, enable, vdd):
