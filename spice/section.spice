@@ -52,9 +52,15 @@ XR1o    o1p    o1n    int_rst int_rstb vdd vss tgate
 * ============================================================================
 * Second integrator
 * ============================================================================
-* C2: integrates in ph2, floats in ph1
+* C2: integrates in ph2, floats in ph1. C2's top plate never leaves the
+* virtual ground, so the charge that its gate leaves on the bottom plate at
+* the end of ph2, a function of the output, is kept; a half-size dummy on
+* each bottom plate, on the opposite phase, takes it back (Design Notes
+* sections 9 and 17).
 XC2p    o2p    c2p_b  ph2  ph2b  vdd vss tgate
 XC2n    o2n    c2n_b  ph2  ph2b  vdd vss tgate
+XC2pd   c2p_b  ph2  ph2b  vdd vss tgate_dummy
+XC2nd   c2n_b  ph2  ph2b  vdd vss tgate_dummy
 
 * N02: on the input and the virtual ground in ph1 only, floating in ph2, so
 * a continuous input acts as a held one and C2 takes N02 (v(k) - v(k-1)).

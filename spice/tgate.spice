@@ -17,6 +17,16 @@ xp     a        ctlb     b        vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.26 l
 .ends tgate
 
 * ============================================================================
+* Dummy gate
+* ============================================================================
+.subckt tgate_dummy a ctl ctlb vdd vss
+* half a tgate with both ends on one plate, on the opposite phase, so it
+* draws the channel charge that the gate's half on this side releases
+xn     a        ctlb     a        vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xp     a        ctl      a        vdd      sky130_fd_pr__pfet_01v8_lvt  w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
+.ends tgate_dummy
+
+* ============================================================================
 * Virtual-ground switches
 * ============================================================================
 .subckt vgsw a b ctl vss
