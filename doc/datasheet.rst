@@ -117,50 +117,50 @@ Each row names its bench. The limits are the specification's.
      - Bench
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
-     - -5.86 dB
-     - -5.90 dB
-     - -5.84 dB
+     - -6.01 dB
+     - -5.98 dB
+     - -6.00 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.66 dB
-     - 48.54 dB
-     - 48.65 dB
+     - 48.53 dB
+     - 48.56 dB
+     - 48.58 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
-     - +0.019 to +0.056 dB
+     - -0.037 to +0.042 dB
      - not run
      - not run
      - ``dcgain``
    * - Output offset, eight mismatch samples
      - none
-     - -18.7 to +8.5 mV
+     - -11.6 to +28.5 mV
      - not run
      - not run
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
      - 5 / 6 cycles
-     - 6 / 7 cycles
+     - 7 / 8 cycles
      - 5 / 6 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
      - 4 cycles
-     - 4 cycles
+     - 3 cycles
      - 4 cycles
      - ``wake``
    * - Wake-up, case 1, eight mismatch samples
      - at most 20 cycles
-     - 5 to more than 24 cycles, 4 of 8 over (not met)
+     - 5 to more than 24 cycles, 6 of 8 over (not met)
      - not run
      - not run
      - ``dcgain``
    * - Ready margin, cases 1 and 2
      - at least 0 cycles
      - 4 / 4 cycles
-     - 3 / 3 cycles
+     - 2 / 2 cycles
      - 4 / 4 cycles
      - ``wake``
    * - Ready margin, eight mismatch samples
@@ -196,8 +196,8 @@ Each row names its bench. The limits are the specification's.
    * - Supply current, enabled
      - at most 80 uA, tt
      - 67.6 uA
-     - 46.8 uA
-     - 92.8 uA
+     - 47.0 uA
+     - 92.7 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
@@ -207,7 +207,7 @@ Each row names its bench. The limits are the specification's.
      - ``power``
 
 The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit 58d05ce; the ``loop`` and ``startup`` rows, whose
+clean clone of commit 4586bb6; the ``loop`` and ``startup`` rows, whose
 blocks and decks that commit did not change, read the same worst figures
 there, and their per-corner figures are from the run of commit 39a9298. Limits marked tt are judged at tt alone, and
 the other corners' figures of those rows are printed by the same runs. The
@@ -266,6 +266,34 @@ Every position uses one amplifier: a two-stage Miller-compensated OTA with a
 pfet_01v8_lvt input pair in its own well, 9.7 uA at tt, with a switched-
 capacitor common-mode feedback of 0.2 pF sense and 0.1 pF refresh
 capacitors a side.
+
+6.3 Switches
+------------
+
+The section uses three switches and a dummy gate, given below with their
+sizes. Every branch capacitor is switched on both plates, and the top plate
+opens on the early phase, so a bottom-plate gate's own charge lands on a
+floating plate. The share of a top-plate switch's charge that its branch
+keeps follows the resistance of the bottom-plate gate, which passes the
+signal, so the top-plate switches are made as narrow as the kit allows.
+C2's top plate stays on the virtual ground, so its gate's charge is taken
+back by a half-size dummy gate on the opposite phase. The resistances are
+the largest over the stated range at ss, 1.62 V, -40 C
+(``benches/switch_ron.sp``, 1 uA forced).
+
+===============  =====================================  ===============================  =====================
+Switch           Devices (W/L in um)                    Placed on                        Resistance
+===============  =====================================  ===============================  =====================
+``tgate``        nfet lvt 3/0.15, pfet lvt 1.26/0.35    bottom plates, output shorts     16.7 kohm, 0.5-1.15 V
+``vgsw``         nfet 0.42/0.15                         top plates of every branch       16.2 kohm, 0.3-0.55 V
+``vgsw_wide``    nfet 2/0.15                            beta's top plate (two), resets   8.5 kohm, 0.3-0.7 V
+``tgate_dummy``  nfet lvt 1.5/0.15, pfet lvt 0.63/0.35  C2's bottom plates               none, ends shorted
+===============  =====================================  ===============================  =====================
+
+The largest time constant is that of a ``tgate`` with section 2's C2
+(3.68 pF), 62 ns, against a phase of 8.3 us less the non-overlap. Beta's
+top plate opens with the main phase rather than the early one, after N02's
+top plate, so the charge of N02's switch mostly leaves with beta's reset.
 
 7. Verification
 ===============

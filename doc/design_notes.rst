@@ -744,6 +744,9 @@ follows the process corner as the channel's figures do (-5.96 dB at ss_cold,
 -5.78 dB at ff_hot). A half-size dummy gate on each C2 bottom plate, driven
 on the opposite phase, is the fix to try when the channel is next changed.
 The 0.5 dB window is met at every corner with this error.
+Commit 4586bb6 adds those dummy gates for the distortion (section 17.2),
+and the gain at 1 kHz then reads -6.01 dB at tt, -5.98 dB at ss_cold and
+-6.00 dB at ff_hot in its clean-clone run.
 
 10. Reference Levels Against Supply
 ===================================
@@ -1893,3 +1896,228 @@ sharper nonlinearity than a body effect gives, which fits the charge split
 above (a transmission gate's resistance has its peak near mid-supply at ss,
 1.62 V, -40 C). A smaller top-plate switch, which carries less channel
 charge to split, is the next variant to run.
+
+17. Switch Sizes for the Distortion
+===================================
+
+With N02's top-plate switch (section 16.8) the section's distortion at
+ss_cold was -57.0 dB, and a channel run of commit 4cc8128 (the sequencer's
+RTL, 7.2 ms, the last period fitted) read -54.9 dB at ss_cold, -62.1 dB at
+tt and -66.3 dB at ff_hot. The target of this work is -70 dB at every
+corner at the channel's output in transistors, so that the model's row
+keeps 10 dB of margin. Every switch made ideal reads -80 dB or better
+(section 16.7), so what is left is switch charge.
+
+17.1 Where the charge is kept
+-----------------------------
+
+A branch keeps the charge that is on its top plate when the top-plate
+switch opens on the early phase. That switch's own channel charge is
+constant, because both of its ends sit at vcmi, but it divides between
+vcmi (or the virtual ground) and the branch capacitor, whose other plate is
+still held through the bottom-plate gate. The share that the branch keeps
+follows that gate's resistance, and the gate passes the signal, so the kept
+charge is a nonlinear function of the signal. The branches whose bottom
+plate carries the signal when the top plate opens are S01 (the input, ph1e),
+N02 (the input, ph1e), I12 (the first integrator, ph1e), S21 and S22 (the
+second integrator, ph2e) and the resampler's Cr (the second integrator,
+ph2e). In the second integrator, N02's switch opened on ph1e with beta's,
+so the share of N02's switch charge that reached the virtual ground had
+alpha alone as feedback and went whole into C2. A review of commit 4cc8128
+listed these as items E1 to E5 (design review, section 7).
+
+17.2 Runs
+---------
+
+Each item was added in turn to a copy of the section (``make section-tone
+RECORD=6.2m ACCURACY=1``, 200 Hz, 1 V peak-to-peak differential, fitted
+distortion of section 16.6, schematic, one thread a run, up to thirteen
+runs on the 8-core machine). The variants are hand edits of scratch copies,
+and the harmonics were read with the same fit by a script outside the
+repository. The row with E1, E4 and E2 is commit e1d9a91, and the row
+that adds E3 to them is commit 4586bb6.
+
+.. list-table:: Fitted distortion at ss_cold, 200 Hz, 6.2 ms, ``accuracy=1``
+   :header-rows: 1
+
+   * - Circuit
+     - Section 1's output (dB)
+     - Section 2's output (dB)
+     - Third harmonic, section 2 (uV)
+     - Fifth harmonic, section 2 (uV)
+   * - commit 8b16933 (section 16.8)
+     - -60.26
+     - -56.98
+     -
+     -
+   * - E1: first integrator's top-plate switches 0.42 um
+     - -65.41
+     - -61.91
+     - 381
+     - 117
+   * - E1 and E4: every top-plate switch but beta's 0.42 um
+     - -72.40
+     - -68.69
+     - 182
+     - 18
+   * - E1, E4 and E2: beta's top plate opens on ph1 (kept)
+     - -73.66
+     - -70.12
+     - 155
+     - 4
+   * - E1, E4, E2 and E5: signal gates' PMOS 7 um
+     - -55.44
+     - -52.23
+     - 1206
+     - 209
+   * - E1, E4, E2, E5 and E3: dummy gates on C2's bottom plates
+     - -56.04
+     - -52.80
+     - 1135
+     - 149
+   * - E5 alone on commit 8b16933
+     - -55.83
+     - -52.47
+     - 1172
+     - 205
+   * - E1, E4, E2 and E3 (kept)
+     - -80.10
+     - -80.48
+     - 24
+     - 35
+   * - E1, E4, E2 and E5 with the NMOS 16.3 um, as much gate area as the PMOS
+     - -67.22
+     - -63.92
+     - 296
+     - 113
+
+The narrow top-plate switches (E1, E4) take 11.7 dB off section 2's output
+and nearly all of the fifth harmonic, and opening beta's top plate with the
+main phase (E2) takes another 1.4 dB. The dummy gates on C2's bottom plates
+(E3) then take 10.4 dB more, to -80.5 dB, with 24 uV of third harmonic
+against 155 uV. C2's top plate never leaves the virtual ground, so the
+charge that its gate leaves on the bottom plate at the end of ph2 is kept
+(section 9), and that charge follows the second integrator's full output.
+The same charge made the channel's gain at 1 kHz read 0.11 to 0.19 dB above
+the charge model's -6.02 dB (section 9, clean-clone runs of 8b16933 and
+e1d9a91); with the dummy gates it reads -6.01,
+-5.98 and -6.00 dB at tt, ss_cold and ff_hot (clean-clone run of 4586bb6).
+Read on top of E5 the same dummies moved the figure by 0.6 dB only, because
+E5's own distortion hid them.
+
+The wider PMOS of the signal gates (E5) makes the distortion worse by
+18 dB, alone or with the other items, so it was not kept. With every item,
+E5 included, tt read -54.04 dB and ff_hot -72.13 dB at section 2's output.
+A gate whose NMOS has as much gate area as the 7 um PMOS recovers 11.7 dB of
+the 18, so most of the loss comes from the difference between the two
+halves' channel charge, which the equal-area gate cancels at mid-swing. That
+charge lands on a plate whose other side floats, which bottom-plate
+sampling makes harmless to first order, and what carries the rest of it to
+an integrator was not found. The phases were read at ss_cold with and
+without the wider gates (scratch copies of the section deck, 0.12 ms,
+``accuracy=0``): with them ph1b rose 0.4 ns later, and the 146 ns
+non-overlap was unchanged, so the phase drivers are not the cause.
+
+17.3 The channel's records
+--------------------------
+
+The channel of commit e1d9a91 (E1, E4 and E2, without the dummy gates) was
+recorded with ``make tone-long TONE_CORNERS=ss_cold,tt,ff_hot RECORD=6.2m``
+(the sequencer's RTL, ``accuracy=1``, the tone from the start, schematic,
+one thread a run, sharing the machine with the runs above and two
+clean-clone CI runs). A record of 6.2 ms holds no one-period window that
+starts 2.5 ms after the release, and the post of ``tone`` needs one, so it
+stopped with an error. Each record was read instead with the fitted
+distortion of section 16.6 (``hogback.post.fitted_distortion``) by a script
+outside the repository. No sequence restart was counted.
+
+.. list-table:: Channel output, commit e1d9a91, 200 Hz, 6.2 ms, fitted
+   :header-rows: 1
+
+   * - Corner
+     - Distortion (dB)
+     - Second harmonic (uV)
+     - Third harmonic (uV)
+     - Fifth harmonic (uV)
+   * - tt
+     - -62.95
+     - 8.7
+     - 354.5
+     - 26.4
+   * - ff_hot
+     - -70.20
+     - 10.3
+     - 143.7
+     - 54.2
+   * - ss_cold
+     - -65.37
+     - 5.7
+     - 264.7
+     - 48.4
+
+Against the review's channel run of commit 4cc8128 (-54.9 dB at ss_cold,
+-62.1 dB at tt and -66.3 dB at ff_hot) the narrow switches and beta's timing
+gained 10.5 dB at ss_cold and 3.9 dB at ff_hot, but left tt where it was,
+and the channel reads 4.7 dB worse than the section at ss_cold. The target
+of -70 dB was met at ff_hot alone.
+
+The dummy gates (commit 4586bb6) came after these records. The section with
+them was run at the two other corners as well (``make section-tone
+RECORD=6.2m ACCURACY=1``, fitted, schematic):
+
+.. list-table:: Section of commit 4586bb6, 200 Hz, 6.2 ms, ``accuracy=1``
+   :header-rows: 1
+
+   * - Corner
+     - Section 1's output (dB)
+     - Section 2's output (dB)
+     - Third harmonic, section 2 (uV)
+     - Fifth harmonic, section 2 (uV)
+   * - ss_cold
+     - -80.10
+     - -80.48
+     - 24
+     - 35
+   * - tt
+     - -64.57
+     - -60.82
+     - 454
+     - 19
+   * - ff_hot
+     - -68.02
+     - -65.08
+     - 277
+     - 24
+
+The section of commit e1d9a91, without the dummy gates, was not run at tt
+and ff_hot, so whether the dummies help or hurt there is not known. The
+half-size dummy cancels the gate's charge when half of it goes to each side,
+and that split can move with the corner, so a dummy that is right at
+ss_cold can overcompensate at ff_hot. The gain at 1 kHz, which the same
+charge moved, came to within 0.02 dB of the charge model at all three
+corners. The channel's records of commit 4586bb6 were not run within this
+work. The target of -70 dB at the channel's output is therefore not shown,
+the worst known figure of the final circuit being -60.8 dB at tt on the
+section bench, and ``tone_distortion`` stays in ``signoff/pending`` with
+these figures. This was the row's third attempt. The next runs are the
+section with and without the dummy gates at tt and ff_hot, and then the
+channel's records.
+
+17.4 A flop at the release of its reset
+---------------------------------------
+
+The first clean-clone run of the narrow switches (commit e1d9a91,
+``CI=true HOME=$(mktemp -d) bash .ci/run``, eight cores shared with five
+section and channel records) failed ``restarts_wake`` at tt. In wake case
+2, 4 ns after ``en`` rose at 1450.894 us, ``int_rst`` fell for 4.9 ns and
+rose again, with the clock held high, and the rise counted as a restart.
+This is the fault of section 15: a flop whose set is let go with no clock
+edge near holds its state, and only the simulator moves it, because the
+truncation-error test on a charge adds ``chgtol`` (1e-14 C), more than the
+whole charge of a cell's node. The sequencer was not changed; the new
+switches only changed the time steps. ``benches/guide.inc`` now sets
+``chgtol=1e-16`` with ``xmu=0.25`` in every bench that runs the transistor
+sequencer, the remedy that held both failing windows of section 15. The
+second clean-clone run (commit 1e2eb44) counted no restart, no fall of
+``ready`` and no missing ``gclk`` period in any bench, and its wake counts
+are in the README.

@@ -431,3 +431,69 @@ its fix and the run that covers it (Design Notes section 16).
        from -56.3 to -68.3 dB, leaves tt at -61.9 dB and makes ss_cold
        worse, -57.0 against -61.9 dB, for a reason not yet found. ``make
        tone-long`` has not been run on the fix.
+
+7. Distortion Findings of the Review of Commit 4cc8128
+======================================================
+
+A review of commit 4cc8128, with no part in the section's design, read its
+netlists and Design Notes sections 9 and 16 and listed five places where
+signal-dependent charge still reached an integrating capacitor. Its charges
+and shares were estimates, not runs. Each item was run on the section at
+ss_cold with the 200 Hz tone (Design Notes section 17), and is listed below
+with the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The first integrator's top-plate switches (2 um) carry about 1 fC
+       each, and the share that S01 and S21 keep follows the resistance of
+       their bottom-plate gates, which pass the input and the second
+       integrator's output.
+     - Serious
+     - Kept. The first integrator's top-plate switches are 0.42 um wide.
+     - Section 2's output at ss_cold -61.91 dB against -56.98 dB before
+       (Design Notes 17.2).
+   * - E2
+     - N02's top-plate switch opened on ph1e with beta's, so its charge on
+       the second virtual ground had alpha alone as feedback and went whole
+       into C2.
+     - Serious
+     - Kept. Beta's top plate opens with ph1, after N02's, so most of that
+       charge leaves with beta's reset. N02's switch is 0.42 um (E4).
+     - -70.12 dB against -68.69 dB with E1 and E4 alone (Design Notes 17.2).
+   * - E3
+     - C2's bottom-plate gate opens at the end of ph2 with C2's top plate on
+       the virtual ground, so its charge, a function of the output, is kept
+       (the gain error of Design Notes section 9).
+     - Serious
+     - Kept. A half-size dummy gate on each of C2's bottom plates, on the
+       opposite phase. Run together with E5 first, where E5's own
+       distortion hid it.
+     - -80.48 dB against -70.12 dB with E1, E4 and E2 alone; -52.80 dB
+       against -52.23 dB on top of E5 (Design Notes 17.2). At tt and ff_hot
+       the section reads -60.82 and -65.08 dB with it, and was not run there
+       without it (17.3).
+   * - E4
+     - The same division at I12, S22, N02 and the resampler's top-plate
+       switches.
+     - Serious
+     - Kept. Every branch's top-plate switch is 0.42 um; only beta's and
+       the resets keep 2 um.
+     - -68.69 dB against -61.91 dB with E1 alone (Design Notes 17.2).
+   * - E5
+     - The signal gates' resistance peaks at 16.7 kohm near 0.9 V at ss,
+       1.62 V, -40 C.
+     - Moderate
+     - Not kept. A 7 um PMOS cuts the peak to 4.4 kohm, but the distortion
+       rose by 18 dB at ss_cold. An NMOS of equal gate area recovers 11.7 dB
+       of it, so the two halves' unequal charge makes most of the loss; the
+       path of the rest to an integrator was not found.
+     - -52.23 dB against -70.12 dB without it, -63.92 dB with the equal-area
+       NMOS, -52.47 dB alone on commit 8b16933 (Design Notes 17.2).

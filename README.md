@@ -32,7 +32,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 The table below gives each row of the specification with its figures. Every
 transistor figure comes from the schematic (no block is drawn yet), simulated
 in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 8b16933, at tt (1.8 V,
+signoff/lowpass.toml`) in a clean clone of commit 4586bb6, at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
 85 C, low passives). The sequencer's bench, its flow and the model rows are
 not built yet. `signoff/pending` lists every row that is not met or not yet
@@ -40,57 +40,51 @@ measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.86 dB | -5.89 dB | -5.83 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.52 dB | not judged | not judged | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.057 to +0.024 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 9 / 7 cycles | 5 / 6 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 12 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 1 / 3 cycles | 4 / 4 cycles | `wake` |
-| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -3 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -6.01 dB | -5.98 dB | -6.00 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.53 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.037 to +0.042 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 7 / 8 cycles | 5 / 6 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 2 / 2 cycles | 4 / 4 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 6 of 8 samples below (not met) | not run | not run | `dcgain` |
 | Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
 | Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
 | CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
 | Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
 | Supply current, enabled | at most 80 uA, tt | 67.6 uA | not judged | not judged | `power` |
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
-| Sequence restarts (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
+| Sequence faults: restarts, falls of `ready`, clock periods without `gclk` (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 9 / 7 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 7 / 8 cycles | 5 / 6 cycles | `wake` |
 
-The output offset over the eight mismatch samples is -20.1 to +27.8 mV at tt
-(same run; -18.7 to +8.5 mV in the run of 58d05ce and -24.8 to +33.3 mV
-before the beta reset, Design Notes section 16). The four switches that
-commit 8b16933 adds to each section draw their own mismatch and can move the
-draws of the devices after them, so its eight samples need not be the dies
-of 58d05ce, and the two runs' samples are not compared one by one.
-That run (3542 s) shared the machine with three long section simulations,
-so its time is no cost record (section 5). The `loop` and `startup` rows
-read the same worst figures as in the run of 39a9298, and neither their
-blocks nor their decks changed; their per-corner figures above are from that
-run. In this run wake case 1 at ss_cold raised `ready` one period later than
-at tt (9.35 against 8.35 cycles) and took 9 cycles with a margin of 1; that
-run's sequencer nodes are not saved, so whether it is the state change at
-the reset's release that `reset_release` in `signoff/pending` records
-(Design Notes section 15; case 2 at ss_cold in the run of 39a9298) is not
-known. A full-scale
-200 Hz tone for 7 ms ran without a restart at tt, ss_cold, ff_hot and ff,
-1.98 V, 27 C with the transistor sequencer (`make tone-long` of commit
-39a9298, Design Notes section 15). The specification judges distortion on the
-model, which is not built; in transistors, outside CI, section 1 with
-section 2 as its load read, at section 2's output, -56.3 dB at ff_hot, -63.2 dB at tt and -61.9 dB
-at ss_cold at the distortion accuracy in every window of 12.2 ms (schematic,
-commit 58d05ce's circuit, `make section-tone ACCURACY=1`). Most of it was
-the channel charge of N02's input switch reaching the second virtual
-ground; with N02's top-plate switch (commit 8b16933) the same bench over
-6.2 ms reads -68.3 dB at ff_hot, -61.9 dB at tt and -57.0 dB at
-ss_cold (the fitted distortion, Design Notes sections
-16.5 to 16.8). `make tone-long` has not been run on that circuit. The
+The output offset over the eight mismatch samples is -11.6 to +28.5 mV at tt
+(same run). The dummy gates of commit 4586bb6 draw their own mismatch, so its
+eight samples need not be the dies of earlier runs. The `loop` and `startup` rows read the same worst figures as in
+the run of 39a9298, and neither their blocks nor their decks changed; their
+per-corner figures above are from that run. That clean-clone run (3140 s)
+shared the machine with two long section records, so its time is no cost
+record (section 5).
+
+The specification judges distortion on the model, which is not built. In
+transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
+peak-to-peak differential) is set by the switches' channel charge (Design
+Notes sections 16 and 17). With the narrow top-plate switches of commit
+e1d9a91, section 1 with section 2 as its load reads -70.1 dB at ss_cold at
+section 2's output (`make section-tone RECORD=6.2m ACCURACY=1`, fitted
+distortion, schematic), against -57.0 dB before. With the dummy gates on C2's bottom plates as well
+(commit 4586bb6) the same bench reads -80.5 dB at ss_cold, -60.8 dB at tt
+and -65.1 dB at ff_hot; the bench was not run at tt and ff_hot without the
+dummy gates, so their effect at those corners is not known. The channel was recorded with `make tone-long`
+(6.2 ms, fitted) only on commit e1d9a91, before the dummy gates: -65.4 dB at
+ss_cold, -63.0 dB at tt and -70.2 dB at ff_hot, against -54.9, -62.1 and
+-66.3 dB in a channel run of commit 4cc8128. The channel's records of
+4586bb6 have not been run (`tone_distortion` in `signoff/pending`). The
 crossings of the supply, temperature and passive ranges, and the mismatch
-samples at ss_cold and ff_hot, were run outside CI and are in the design
-notes (sections 11 and 12).
+samples at ss_cold and ff_hot, were run outside CI on earlier circuits and
+are in the design notes (sections 11 and 12).
 
 ## 3. Set-Up
 
@@ -189,3 +183,14 @@ switches more a section) passed its clean-clone run in 3542 s, with 258
 CPU-minutes of user time in all, while three long section simulations
 shared the machine. None of these is a cost record, and the table above, from 39a9298, has not been measured again; `ci_time` stays
 open with the figures of 39a9298.
+
+Commit 1e2eb44 sets `chgtol=1e-16` in the benches that run the transistor
+sequencer (`wake`, `power`, the planted fault), which section 15 of the
+design notes found to cost 15 to 45 % more time points there. Its
+clean-clone run on eight cores passed in 3141 s while five long section and
+channel records shared the machine (13 simulations on 8 cores at times),
+and that of commit 4586bb6 (the dummy gates) in 3140 s beside two section
+records, so the added cost was not measured. In the run of 4586bb6, from
+each run's deck to its last file, `wake` took 122.5 minutes in all (18.5 to
+22.2 a run), `power` 25.6, `dcgain` 119.3 and `response` 52.5, all inflated
+by the sharing.
