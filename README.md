@@ -65,8 +65,8 @@ The output offset over the eight mismatch samples is -11.6 to +28.5 mV at tt
 eight samples need not be the dies of earlier runs. The `loop` and `startup` rows read the same worst figures as in
 the run of 39a9298, and neither their blocks nor their decks changed; their
 per-corner figures above are from that run. That clean-clone run (3140 s)
-shared the machine with two long section records, so its time is no cost
-record (section 5).
+shared the machine with two long section records and, for its first half,
+three channel records, so its time is no cost record (section 5).
 
 The specification judges distortion on the model, which is not built. In
 transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
@@ -190,7 +190,8 @@ design notes found to cost 15 to 45 % more time points there. Its
 clean-clone run on eight cores passed in 3141 s while five long section and
 channel records shared the machine (13 simulations on 8 cores at times),
 and that of commit 4586bb6 (the dummy gates) in 3140 s beside two section
-records, so the added cost was not measured. In the run of 4586bb6, from
+records and, for its first half, three channel records, so the added cost
+was not measured. In the run of 4586bb6, from
 each run's deck to its last file, `wake` took 122.5 minutes in all (18.5 to
 22.2 a run), `power` 25.6, `dcgain` 119.3 and `response` 52.5, all inflated
 by the sharing.
