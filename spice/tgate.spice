@@ -7,11 +7,12 @@
 * ============================================================================
 .subckt tgate a b ctl ctlb vdd vss
 * Equal gate area in both halves so that their channel charges cancel, and
-* wide enough for 17 kohm at 0.9 V and ss_cold. Every gate that passes the
-* signal sits on a bottom plate and opens after its top plate, so its own
-* charge lands on a floating plate. A PMOS 5.5 times wider cut that peak to
-* 4.4 kohm but made the distortion 18 dB worse at ss_cold (Design Notes
-* section 17).
+* wide enough for 17 kohm at 0.9 V and ss_cold. A gate that samples the
+* signal onto a branch opens after that branch's top plate, so its own
+* charge lands on a floating plate; C2's gate, whose top plate stays on the
+* virtual ground, has a dummy gate instead. A PMOS 5.5 times wider cut the
+* peak to 4.4 kohm but made the distortion 18 dB worse at ss_cold (Design
+* Notes section 17).
 xn     a        ctl      b        vss      sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xp     a        ctlb     b        vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 .ends tgate
