@@ -7,11 +7,13 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+PYTHON_EXE ?= python3
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays test signoff check plots crossings slow-clock tone-long section-tone tone-reference mismatch-corners clean
+.PHONY: all build setup arrays layout layout-plot test signoff check plots crossings slow-clock tone-long section-tone tone-reference mismatch-corners clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -35,7 +37,14 @@ arrays: spice/caparray1.spice spice/caparray2.spice
 spice/caparray1.spice spice/caparray2.spice &: hogback/design.py hogback/caparray.py | $(VENV)/.done
 	$(PYTHON) -m hogback.caparray spice
 
-build: setup seq arrays
+layout: build/layout/amp.gds
+
+build/layout/amp.gds: layout/amp.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp.tcl > amp.log 2>&1 || (tail -20 amp.log; exit 1)
+	test -s $@
+
+build: setup seq arrays layout
 
 # ============================================================================
 # Tests and sign-off
@@ -92,6 +101,9 @@ mismatch-corners: build
 plots: setup
 	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
 	$(PYTHON) -m hogback.plots doc/img
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/amp.gds doc/img/amp_layout.png
 
 clean:
 	rm -rf build spec

@@ -4,16 +4,15 @@ amp loop gains in the integrator and resampler positions
 * loop.sp  differential and common-mode loop gain of amp
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
+.include amp_loop.spice
 
-.param vdd=1.8
 .param ibias=1u
 
-* Each amp is built from its ota and cmfb halves so that the probes can sit
-* between the OTA outputs and the loads, where both loops pass. The cmc servo
-* holds the sense capacitors at vcmo - vbref, the charge the refresh settles to.
+* amp_loop is amp with its OTA outputs on ports of their own (otap, otan),
+* written by hogback.loop from the schematic or the extracted netlist, so the
+* probes sit between the OTA and all that it drives, the CMFB included, where
+* both loops pass. The cmc servo holds the sense capacitors at vcmo - vbref,
+* the charge that the refresh settles to.
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -29,8 +28,7 @@ vcmo                vcmo               0                  {vdd/2}
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1int1ph1      vdd vss inp_s1int1ph1 inn_s1int1ph1 otap_s1int1ph1 otan_s1int1ph1 ibias_s1int1ph1 cmc_s1int1ph1 vbref_s1int1ph1 vdd vss vss ota
-xcmfb_s1int1ph1     vdd vss outp_s1int1ph1 outn_s1int1ph1 vcmo vbref_s1int1ph1 cmc_s1int1ph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s1int1ph1      vdd vss inp_s1int1ph1 inn_s1int1ph1 outp_s1int1ph1 outn_s1int1ph1 ibias_s1int1ph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s1int1ph1 otan_s1int1ph1 cmc_s1int1ph1 vbref_s1int1ph1 amp_loop
 ib_s1int1ph1        ibias_s1int1ph1    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -56,8 +54,7 @@ xcln_s1int1ph1      outn_s1int1ph1     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1int1ph2      vdd vss inp_s1int1ph2 inn_s1int1ph2 otap_s1int1ph2 otan_s1int1ph2 ibias_s1int1ph2 cmc_s1int1ph2 vbref_s1int1ph2 vdd vss vss ota
-xcmfb_s1int1ph2     vdd vss outp_s1int1ph2 outn_s1int1ph2 vcmo vbref_s1int1ph2 cmc_s1int1ph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s1int1ph2      vdd vss inp_s1int1ph2 inn_s1int1ph2 outp_s1int1ph2 outn_s1int1ph2 ibias_s1int1ph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s1int1ph2 otan_s1int1ph2 cmc_s1int1ph2 vbref_s1int1ph2 amp_loop
 ib_s1int1ph2        ibias_s1int1ph2    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -83,8 +80,7 @@ xcinn_s1int1ph2     inn_s1int1ph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1int2ph1      vdd vss inp_s1int2ph1 inn_s1int2ph1 otap_s1int2ph1 otan_s1int2ph1 ibias_s1int2ph1 cmc_s1int2ph1 vbref_s1int2ph1 vdd vss vss ota
-xcmfb_s1int2ph1     vdd vss outp_s1int2ph1 outn_s1int2ph1 vcmo vbref_s1int2ph1 cmc_s1int2ph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s1int2ph1      vdd vss inp_s1int2ph1 inn_s1int2ph1 outp_s1int2ph1 outn_s1int2ph1 ibias_s1int2ph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s1int2ph1 otan_s1int2ph1 cmc_s1int2ph1 vbref_s1int2ph1 amp_loop
 ib_s1int2ph1        ibias_s1int2ph1    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -110,8 +106,7 @@ xcinn_s1int2ph1     inn_s1int2ph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1int2ph2      vdd vss inp_s1int2ph2 inn_s1int2ph2 otap_s1int2ph2 otan_s1int2ph2 ibias_s1int2ph2 cmc_s1int2ph2 vbref_s1int2ph2 vdd vss vss ota
-xcmfb_s1int2ph2     vdd vss outp_s1int2ph2 outn_s1int2ph2 vcmo vbref_s1int2ph2 cmc_s1int2ph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s1int2ph2      vdd vss inp_s1int2ph2 inn_s1int2ph2 outp_s1int2ph2 outn_s1int2ph2 ibias_s1int2ph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s1int2ph2 otan_s1int2ph2 cmc_s1int2ph2 vbref_s1int2ph2 amp_loop
 ib_s1int2ph2        ibias_s1int2ph2    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -139,8 +134,7 @@ xcln_s1int2ph2      outn_s1int2ph2     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s1resph1       vdd vss inp_s1resph1 inn_s1resph1 otap_s1resph1 otan_s1resph1 ibias_s1resph1 cmc_s1resph1 vbref_s1resph1 vdd vss vss ota
-xcmfb_s1resph1      vdd vss outp_s1resph1 outn_s1resph1 vcmo vbref_s1resph1 cmc_s1resph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s1resph1       vdd vss inp_s1resph1 inn_s1resph1 outp_s1resph1 outn_s1resph1 ibias_s1resph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s1resph1 otan_s1resph1 cmc_s1resph1 vbref_s1resph1 amp_loop
 ib_s1resph1         ibias_s1resph1     vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -166,8 +160,7 @@ xcln_s1resph1       outn_s1resph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s1resph2       vdd vss inp_s1resph2 inn_s1resph2 otap_s1resph2 otan_s1resph2 ibias_s1resph2 cmc_s1resph2 vbref_s1resph2 vdd vss vss ota
-xcmfb_s1resph2      vdd vss outp_s1resph2 outn_s1resph2 vcmo vbref_s1resph2 cmc_s1resph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s1resph2       vdd vss inp_s1resph2 inn_s1resph2 outp_s1resph2 outn_s1resph2 ibias_s1resph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s1resph2 otan_s1resph2 cmc_s1resph2 vbref_s1resph2 amp_loop
 ib_s1resph2         ibias_s1resph2     vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -196,8 +189,7 @@ xcln_s1resph2       outn_s1resph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2int1ph1      vdd vss inp_s2int1ph1 inn_s2int1ph1 otap_s2int1ph1 otan_s2int1ph1 ibias_s2int1ph1 cmc_s2int1ph1 vbref_s2int1ph1 vdd vss vss ota
-xcmfb_s2int1ph1     vdd vss outp_s2int1ph1 outn_s2int1ph1 vcmo vbref_s2int1ph1 cmc_s2int1ph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s2int1ph1      vdd vss inp_s2int1ph1 inn_s2int1ph1 outp_s2int1ph1 outn_s2int1ph1 ibias_s2int1ph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s2int1ph1 otan_s2int1ph1 cmc_s2int1ph1 vbref_s2int1ph1 amp_loop
 ib_s2int1ph1        ibias_s2int1ph1    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -223,8 +215,7 @@ xcln_s2int1ph1      outn_s2int1ph1     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2int1ph2      vdd vss inp_s2int1ph2 inn_s2int1ph2 otap_s2int1ph2 otan_s2int1ph2 ibias_s2int1ph2 cmc_s2int1ph2 vbref_s2int1ph2 vdd vss vss ota
-xcmfb_s2int1ph2     vdd vss outp_s2int1ph2 outn_s2int1ph2 vcmo vbref_s2int1ph2 cmc_s2int1ph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s2int1ph2      vdd vss inp_s2int1ph2 inn_s2int1ph2 outp_s2int1ph2 outn_s2int1ph2 ibias_s2int1ph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s2int1ph2 otan_s2int1ph2 cmc_s2int1ph2 vbref_s2int1ph2 amp_loop
 ib_s2int1ph2        ibias_s2int1ph2    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -250,8 +241,7 @@ xcinn_s2int1ph2     inn_s2int1ph2      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2int2ph1      vdd vss inp_s2int2ph1 inn_s2int2ph1 otap_s2int2ph1 otan_s2int2ph1 ibias_s2int2ph1 cmc_s2int2ph1 vbref_s2int2ph1 vdd vss vss ota
-xcmfb_s2int2ph1     vdd vss outp_s2int2ph1 outn_s2int2ph1 vcmo vbref_s2int2ph1 cmc_s2int2ph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s2int2ph1      vdd vss inp_s2int2ph1 inn_s2int2ph1 outp_s2int2ph1 outn_s2int2ph1 ibias_s2int2ph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s2int2ph1 otan_s2int2ph1 cmc_s2int2ph1 vbref_s2int2ph1 amp_loop
 ib_s2int2ph1        ibias_s2int2ph1    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -277,8 +267,7 @@ xcinn_s2int2ph1     inn_s2int2ph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2int2ph2      vdd vss inp_s2int2ph2 inn_s2int2ph2 otap_s2int2ph2 otan_s2int2ph2 ibias_s2int2ph2 cmc_s2int2ph2 vbref_s2int2ph2 vdd vss vss ota
-xcmfb_s2int2ph2     vdd vss outp_s2int2ph2 outn_s2int2ph2 vcmo vbref_s2int2ph2 cmc_s2int2ph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s2int2ph2      vdd vss inp_s2int2ph2 inn_s2int2ph2 outp_s2int2ph2 outn_s2int2ph2 ibias_s2int2ph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s2int2ph2 otan_s2int2ph2 cmc_s2int2ph2 vbref_s2int2ph2 amp_loop
 ib_s2int2ph2        ibias_s2int2ph2    vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -306,8 +295,7 @@ xcln_s2int2ph2      outn_s2int2ph2     vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph1
-xota_s2resph1       vdd vss inp_s2resph1 inn_s2resph1 otap_s2resph1 otan_s2resph1 ibias_s2resph1 cmc_s2resph1 vbref_s2resph1 vdd vss vss ota
-xcmfb_s2resph1      vdd vss outp_s2resph1 outn_s2resph1 vcmo vbref_s2resph1 cmc_s2resph1 vdd vss vss vdd vss vdd vss vdd cmfb
+xamp_s2resph1       vdd vss inp_s2resph1 inn_s2resph1 outp_s2resph1 outn_s2resph1 ibias_s2resph1 vcmo vdd vss vdd vss vss vdd vss vdd vss vdd vss otap_s2resph1 otan_s2resph1 cmc_s2resph1 vbref_s2resph1 amp_loop
 ib_s2resph1         ibias_s2resph1     vss                {ibias}
 
 * loop probes between the OTA and its loads
@@ -333,8 +321,7 @@ xcln_s2resph1       outn_s2resph1      vss                sky130_fd_pr__cap_mim_
 * ----------------------------------------------------------------------------
 
 * amp, CMFB switches held in ph2
-xota_s2resph2       vdd vss inp_s2resph2 inn_s2resph2 otap_s2resph2 otan_s2resph2 ibias_s2resph2 cmc_s2resph2 vbref_s2resph2 vdd vss vss ota
-xcmfb_s2resph2      vdd vss outp_s2resph2 outn_s2resph2 vcmo vbref_s2resph2 cmc_s2resph2 vss vdd vdd vss vss vdd vss vdd cmfb
+xamp_s2resph2       vdd vss inp_s2resph2 inn_s2resph2 outp_s2resph2 outn_s2resph2 ibias_s2resph2 vcmo vdd vss vss vdd vdd vss vss vdd vss vdd vss otap_s2resph2 otan_s2resph2 cmc_s2resph2 vbref_s2resph2 amp_loop
 ib_s2resph2         ibias_s2resph2     vss                {ibias}
 
 * loop probes between the OTA and its loads

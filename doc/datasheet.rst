@@ -295,6 +295,34 @@ The largest time constant is that of a ``tgate`` with section 2's C2
 top plate opens with the main phase rather than the early one, after N02's
 top plate, so the charge of N02's switch mostly leaves with beta's reset.
 
+6.4 Amplifier Layout
+--------------------
+
+The amplifier (``amp``, OTA and CMFB) is drawn from the kit's device
+generators by ``layout/amp.tcl`` (``make layout``) and measures 131 x 55 um
+(7205 um2). The OTA is on the left and the CMFB on the right, each
+mirrored about its own vertical axis, with the shared nets joined on metal3
+in an 8 um gap between them. The outputs rise on metal3 to the top edge,
+the supplies run on metal1 rails, and every other port is a metal2 stub on
+the outer edges. The layout measures as follows (Magic extraction,
+capacitance only, ``signoff run signoff/amp.toml``).
+
+=====================================  =================================================
+Item                                   Drawn
+=====================================  =================================================
+Input pair                             two 2/2 um units a side, dummy A B B A dummy,
+                                       own n-well on ``tail`` with an n-tap guard ring
+Second-stage drivers                   one device a side, four 5/1 um fingers
+Miller capacitors and zero resistors   side by side, mirrored, resistors straight 40 um
+CMFB capacitors                        one row, refresh, sense, sense a side, mirrored
+CMFB switches                          NMOS row in a p-tap ring, PMOS row in an n-tap ring
+Area                                   7205 um2
+Wiring capacitance, all nets           589 fF
+Output nets (``outp``, ``outn``)       98.0 fF, 96.8 fF
+=====================================  =================================================
+
+.. image:: img/amp_layout.png
+
 7. Verification
 ===============
 

@@ -2121,3 +2121,108 @@ sequencer, the remedy that held both failing windows of section 15. The
 second clean-clone run (commit 1e2eb44) counted no restart, no fall of
 ``ready`` and no missing ``gclk`` period in any bench, and its wake counts
 are in the README.
+
+18. Amplifier Layout
+====================
+
+The amplifier (``amp``, the OTA with its CMFB) is drawn by
+``layout/amp.tcl`` from the kit's device generators, 131 x 55 um, and the
+channel benches and ``loop`` simulate its extraction (capacitance only)
+since this change. ``signoff run signoff/amp.toml`` passed DRC in the
+kit's KLayout deck and Magic's full rules, LVS and its phase-margin row at
+the three corners, and caught the planted layout fault. The estimated wire
+loads left ``ota.spice`` and ``cmfb.spice``.
+
+18.1 The loop break inside a drawn block
+----------------------------------------
+
+``loop`` broke both loops between the OTA's outputs and all that they
+drive, the CMFB included, by instantiating ``ota`` and ``cmfb`` apart. The
+drawn ``amp`` is one flat netlist in which that boundary is a single net,
+so the common-mode loop could no longer be opened at a port. Exposing the
+OTA outputs and the CMFB inputs as separate ports would have put a loop
+break into the block's interface. ``loop`` is now a command bench
+(``hogback/loop.py``) that writes ``amp_loop``, a copy of whichever ``amp``
+netlist the run is given, in which the output terminals of the OTA's own
+devices move to ports of their own. In the extracted netlist a device
+belongs to the OTA when another of its nets is one of the OTA's
+(``xota_*``) or it is a thick-oxide PMOS from ``vdd`` with its gate on
+``cmc`` (the second-stage sources); every CMFB device on an output also
+touches a CMFB net, and any other device stops the run. Wiring capacitance
+stays on the outputs. On the schematic at tt the bench reads the old
+deck's DC gain, 80.65 dB, and phase margins of 79.15 deg and 94.23 deg
+against the old deck's 79.08 deg and 94.01 deg, which included the
+removed wire loads (``ngspice -b`` on the deck and schematics of commit
+0278a8c).
+
+18.2 Figures that moved after extraction
+----------------------------------------
+
+``signoff sim signoff/lowpass.toml loop --corner tt,ss_cold,ff_hot``, with
+and without ``--schematic``, worst position (the schematic without wire
+loads):
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss_cold         ff_hot
+==========================  ==============  ==============  ==============
+DC gain, schematic          80.65 dB        82.25 dB        76.81 dB
+DC gain, extracted          78.88 dB        80.50 dB        74.53 dB
+Phase margin, schematic     79.15 deg       83.36 deg       75.46 deg
+Phase margin, extracted     80.38 deg       84.09 deg       77.02 deg
+CMFB margin, schematic      94.23 deg       96.90 deg       90.63 deg
+CMFB margin, extracted      94.62 deg       96.19 deg       91.44 deg
+==========================  ==============  ==============  ==============
+
+The DC gain fell by 1.8 to 2.3 dB with no resistance extracted, so it is
+no wiring effect. The drivers are drawn as one device of four 5 um fingers
+and the input pair as two 2 um units a side, and the kit's models are
+binned by finger width. The schematic with its drivers as four 5 um
+devices read 79.49 dB at tt, so the drivers give 1.2 dB of the 1.8 dB; the
+input pair's units were not run alone. The gain stays 14 dB above the
+specification's 60 dB, and the schematic keeps its single devices, which
+LVS matches against the merged fingers. The phase margins rose by up to
+1.6 deg.
+
+The extraction is not symmetric in one place. The ``outp`` track of the
+OTA runs 1 um from the ``inp`` gate track, which couples 1.72 fF from
+``inp`` to ``outp`` against 0.035 fF from ``inn`` to ``outn``, 0.1 to
+0.4 % of the feedback capacitors of section 1 (C1 1.389 pF, Cr 0.4 pF). The outputs carry 98.0 fF and 96.8 fF of wiring. In the channel at
+tt (``signoff sim signoff/lowpass.toml response --corner tt``, 11.7
+minutes) the gain at 1 kHz read -5.965 dB with the extracted amplifier
+against -6.011 dB on the schematic of commit 4586bb6, and the rejection at
+4 kHz 48.49 dB against 48.53 dB.
+
+18.3 Systematic offset
+----------------------
+
+``benches/amp_offset.sp`` puts the amplifier in unity differential
+feedback with its CMFB clocked at 60 kHz after a 20 us preset, without
+mismatch, and averages the differential input over the last 0.1 ms of
+0.5 ms. ``signoff sim signoff/amp.toml amp_offset --corner
+tt,ss_cold,ff_hot`` read 0.0023, 0.0033 and 0.0043 uV extracted, and
+0.000 uV on the schematic at tt, against 550 uV, a tenth of the 5.5 mV
+random sigma. The extraction holds no resistance, so a drop along the
+supply or source wires is not in this figure. The channel's own output
+offset cannot show a common amplifier offset, because the six positions
+weigh it -2, 0, -1, +2, 0 and +1 (charge model) and the sum is zero.
+
+18.4 Drawing
+------------
+
+The OTA and the CMFB were first drawn as cells of their own and checked
+against their subcircuits, then joined in the top cell. Three things
+shaped the drawing:
+
+- Magic's ``box`` reads lambda unless ``units microns`` is set, so the
+  first CMFB came out at twice its size. The CMFB procedure now sets the
+  unit and puts it back; the OTA gives every value with a ``um`` suffix.
+- A MIM capacitor must keep 1.34 um from another capacitor's metal3, so
+  the CMFB capacitors sit at a 10 um pitch.
+- A common centroid of the two sense units a side needs an axis across the
+  row, while the switches are mirrored about an axis along it. The six
+  capacitors stand in one mirrored row with the sense units nearest the
+  axis.
+
+The planted layout fault (``tests/faults/amp_tail_via_missing.patch``)
+leaves out the via of one input-pair unit's source to the tail track;
+``signoff run signoff/amp.toml`` fails LVS on it.

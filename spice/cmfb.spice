@@ -100,11 +100,4 @@ xlcnn3    refreshctln_n2     presetb  cmc                vss  sky130_fd_pr__nfet
 * cmc to vbref in preset
 xpcm      cmc                preset   vbref              vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw_sensectlp  sensectlp  vss  2f
-cw_sensectln  sensectln  vss  2f
-
 .ends cmfb

@@ -100,13 +100,4 @@ xoffmn  midn     enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l
 * drop would otherwise stay on the integrating capacitors.
 xrstmid midp     rst      midn     vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw_midp     midp     vss  3f
-cw_midn     midn     vss  3f
-cw_tail     tail     vss  2f
-cw_loadbias loadbias vss  3f
-
 .ends ota

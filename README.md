@@ -9,7 +9,10 @@ valid in ph1 (``clk`` high). During power-down the integrating capacitors are
 held in reset and the common-mode feedback capacitors keep their operating
 charge, so the channel wakes in a few clock cycles. Every block is
 hand-written SPICE at transistor level, and the wake-up sequencer is
-SystemVerilog synthesised to the kit's standard cells.
+SystemVerilog synthesised to the kit's standard cells. The amplifier with
+its common-mode feedback (``AMP``) is drawn in Magic from the kit's device
+generators, and the channel benches simulate its six instances as
+extracted.
 
 ## 1. Block Diagram
 
@@ -93,7 +96,7 @@ repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer netlist and the capacitor arrays, then simulates the whole channel at tt (`response` bench) and prints its figures |
+| `make` | builds the sequencer netlist, the capacitor arrays and the amplifier layout, then simulates the whole channel at tt (`response` bench) and prints its figures |
 | `make check` | creates `.venv` with the Python packages, builds everything, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 The long runs outside CI are make targets, and their results are recorded in
@@ -115,8 +118,10 @@ The project needs `signoff`, the sign-off command installed on the machine,
 which judges the benches and prints a verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. The other tools are those of the machine image:
-ngspice 45, Yosys with `read_slang`, Icarus Verilog, and the sky130A kit under
-`$PDK_ROOT`. Python packages come from PyPI (`requirements.txt`), and all of
+ngspice 45, Yosys with `read_slang`, Icarus Verilog, Magic (which draws the
+amplifier in `make layout`, part of every build), and the sky130A kit under
+`$PDK_ROOT`. `make layout-plot` redraws the layout picture of the datasheet
+with KLayout's Python module (`PYTHON_EXE`). Python packages come from PyPI (`requirements.txt`), and all of
 them are served.
 
 ## 4. Repository
@@ -130,7 +135,8 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks of the sign-off benches and hand-run block benches |
 | `hogback/` | charge-level section model, capacitor array generator, measurements |
 | `tests/` | Python and Icarus tests, planted faults |
-| `signoff/` | sign-off configuration, the copied limits, the pending list |
+| `layout/` | Magic script of the amplifier, layout picture script |
+| `signoff/` | sign-off configurations of the channel and of the drawn amplifier, the copied limits, the pending list |
 | `doc/` | datasheet, design review, design notes |
 
 ## 5. Simulation Cost
