@@ -101,9 +101,10 @@ Cycle  Action
 5. Characteristics
 ==================
 
-The figures below come from ngspice runs of the schematic (no block is drawn
-yet) with the kit's models, at tt (1.8 V, 27 C) unless a corner is named.
-Each row names its bench. The limits are the specification's.
+The figures below come from ngspice runs with the kit's models, in which
+the six amplifiers are extracted from their drawn layout (capacitance only)
+and every other block is its schematic, at tt (1.8 V, 27 C) unless a corner
+is named. Each row names its bench. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -117,107 +118,109 @@ Each row names its bench. The limits are the specification's.
      - Bench
    * - Gain at 1 kHz below DC gain
      - -6.5 to -5.5 dB
-     - -6.01 dB
-     - -5.98 dB
-     - -6.00 dB
+     - -5.96 dB
+     - -5.95 dB
+     - -5.96 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.53 dB
-     - 48.56 dB
+     - 48.49 dB
+     - 48.50 dB
      - 48.58 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
-     - -0.037 to +0.042 dB
+     - -0.033 to +0.047 dB
      - not run
      - not run
      - ``dcgain``
    * - Output offset, eight mismatch samples
      - none
-     - -11.6 to +28.5 mV
+     - -36.8 to +23.3 mV
      - not run
      - not run
      - ``dcgain``
    * - Wake-up, cases 1 and 2
      - at most 20 cycles
-     - 5 / 6 cycles
+     - 6 / 7 cycles
      - 7 / 8 cycles
-     - 5 / 6 cycles
+     - 7 / 8 cycles
      - ``wake``
    * - Wake-up after a 2 ms supply ramp
      - at most 20 cycles
      - 4 cycles
-     - 3 cycles
      - 4 cycles
+     - 5 cycles
      - ``wake``
    * - Wake-up, case 1, eight mismatch samples
      - at most 20 cycles
-     - 5 to more than 24 cycles, 6 of 8 over (not met)
+     - 10 to more than 24 cycles, 5 of 8 over (not met)
      - not run
      - not run
      - ``dcgain``
    * - Ready margin, cases 1 and 2
      - at least 0 cycles
-     - 4 / 4 cycles
+     - 3 / 3 cycles
      - 2 / 2 cycles
-     - 4 / 4 cycles
+     - 2 / 2 cycles
      - ``wake``
    * - Ready margin, eight mismatch samples
      - at least 0 cycles
-     - -14.5 to +4 cycles, 6 of 8 below (not met)
+     - -14.5 to -1 cycles, 8 of 8 below (not met)
      - not run
      - not run
      - ``dcgain``
    * - Amplifier DC gain, worst position
      - at least 60 dB
-     - 80.6 dB
-     - 82.2 dB
-     - 76.8 dB
+     - 78.9 dB
+     - 80.5 dB
+     - 74.5 dB
      - ``loop``
    * - Amplifier phase margin, worst position
      - at least 60 deg
-     - 79.1 deg
-     - 83.3 deg
-     - 75.4 deg
+     - 80.4 deg
+     - 84.1 deg
+     - 77.0 deg
      - ``loop``
    * - CMFB phase margin, worst position
      - at least 60 deg
-     - 94.0 deg
-     - 96.7 deg
-     - 90.4 deg
+     - 94.6 deg
+     - 96.2 deg
+     - 91.4 deg
      - ``loop``
    * - Bias settling, worst case
      - at most 10 us
      - 1.06 us
-     - 1.18 us
+     - 1.19 us
      - 0.96 us
      - ``startup``
    * - Supply current, enabled
      - at most 80 uA, tt
-     - 67.6 uA
-     - 47.0 uA
-     - 92.7 uA
+     - 67.7 uA
+     - 46.8 uA
+     - 92.8 uA
      - ``power``
    * - Supply current, powered down
      - at most 0.5 uA
-     - 0.0017 uA
+     - 0.0018 uA
      - 0.0013 uA
      - 0.058 uA
      - ``power``
 
-The figures come from the sign-off run of the schematic by ``.ci/run`` in a
-clean clone of commit 4586bb6; the ``loop`` and ``startup`` rows, whose
-blocks and decks that commit did not change, read the same worst figures
-there, and their per-corner figures are from the run of commit 39a9298. Limits marked tt are judged at tt alone, and
-the other corners' figures of those rows are printed by the same runs. The
-wake-up and ready margin on mismatch samples are own rows of that run, and
-the same samples at ss_cold and ff_hot are in Design Notes section 12. The
-model rows (THD at 200 Hz, agreement at 1 kHz) and the noise estimate are not
-built yet.
+The figures come from the sign-off run by ``.ci/run`` in a clean clone of
+commit c597fea. Limits marked tt are judged at tt alone, and the other
+corners' figures of those rows are printed by the same run. The wake-up and
+ready margin on mismatch samples are own rows of that run; the extracted
+amplifier has other devices than its schematic, so these samples are other
+dies than those of earlier runs, and the samples at ss_cold and ff_hot in
+Design Notes section 12 were run on the schematic of earlier circuits. The
+same figures on the schematic of the same commit are in the README's
+results and in Design Notes section 18.2. The model rows (THD at 200 Hz,
+agreement at 1 kHz) and the noise estimate are not built yet.
 
-A section alone, with section 2 as its load, was also run by hand at ss_cold
-with a 1 V differential step (``benches/section_step.sp``). The resampler's
+A section alone, with section 2 as its load, was also run by hand on the
+schematic at ss_cold with a 1 V differential step
+(``benches/section_step.sp``). The resampler's
 output at the end of each ph1 equals the second integrator's output at the
 end of the ph2 before it within 0.5 mV, and the first integrator moves by
 -71.1 mV in the first ph2 against -72.0 mV from the charge model.

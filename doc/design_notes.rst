@@ -2186,11 +2186,63 @@ LVS matches against the merged fingers. The phase margins rose by up to
 The extraction is not symmetric in one place. The ``outp`` track of the
 OTA runs 1 um from the ``inp`` gate track, which couples 1.72 fF from
 ``inp`` to ``outp`` against 0.035 fF from ``inn`` to ``outn``, 0.1 to
-0.4 % of the feedback capacitors of section 1 (C1 1.389 pF, Cr 0.4 pF). The outputs carry 98.0 fF and 96.8 fF of wiring. In the channel at
-tt (``signoff sim signoff/lowpass.toml response --corner tt``, 11.7
-minutes) the gain at 1 kHz read -5.965 dB with the extracted amplifier
-against -6.011 dB on the schematic of commit 4586bb6, and the rejection at
-4 kHz 48.49 dB against 48.53 dB.
+0.4 % of the feedback capacitors of section 1 (C1 1.389 pF, Cr 0.4 pF).
+The outputs carry 98.0 fF and 96.8 fF of wiring.
+
+The channel benches moved as below: the extracted column is the
+clean-clone run of commit c597fea (``.ci/run``), the schematic column
+``signoff sim signoff/lowpass.toml response wake power loop --corner
+tt,ss_cold,ff_hot --schematic`` on the same commit, outside CI.
+
+==========================  ===============  ===============  ===============
+Figure, schematic / extr.   tt               ss_cold          ff_hot
+==========================  ===============  ===============  ===============
+Gain at 1 kHz               -5.981 / -5.965  -5.991 / -5.945  -5.984 / -5.959
+Rejection at 4 kHz          48.26 / 48.49    48.52 / 48.50    48.50 / 48.58
+Wake-up, case 1, cycles     5 / 6            6 / 7            4 / 7
+Wake-up, case 2, cycles     6 / 7            8 / 8            5 / 8
+Wake-up, case 3, cycles     4 / 4            3 / 4            4 / 5
+Ready margin, cases 1, 2    4, 4 / 3, 3      3, 2 / 2, 2      5, 5 / 2, 2
+Supply current, enabled     67.60 / 67.66    46.85 / 46.80    92.75 / 92.83
+==========================  ===============  ===============  ===============
+
+The gain at 1 kHz and the rejection moved by less than 0.05 dB and
+0.25 dB, the supply current by 0.1 %. The wake-up rose by up to three
+cycles (case 1 at ff_hot). Its count is set by the output common mode,
+which after the integrators' release comes back to its final value by
+two thirds per clock cycle (the refresh capacitor is half of the sense
+capacitor), and the first error of that tail is larger with the
+extraction. Case 1 at ff_hot was cut to 0.3 ms and run by hand with parts
+of the extracted capacitance left out of the ``amp`` netlist (scratch
+copies of CI's deck, not committed); the output common mode's error at the
+fifth ph1 read after the enable was:
+
+=============================================  ========
+Extracted capacitance in the netlist           Error
+=============================================  ========
+schematic                                      -6.3 mV
+all                                            -15.9 mV
+all but the OTA's internal nets                -16.4 mV
+all but ``cmc``                                -13.3 mV
+all but the sense capacitors' plates           -13.2 mV
+all but the refresh capacitors' plates         -13.3 mV
+all but ``outp`` and ``outn``                  -9.4 mV
+all but ``cmc`` and every CMFB net             -6.7 mV
+=============================================  ========
+
+So the wiring on the CMFB's capacitor plates and on ``cmc`` (10 to 25 fF
+a net, against about 190 fF of sense and 95 fF of refresh capacitance a
+side)
+makes the longer tail, no one net alone, and the outputs' wiring shares
+in it through its coupling to those plates. ``cmc`` sits 2.6 mV above
+``vbref`` at the end of that run, so a steady pull of the plates'
+capacitance towards ``vbref`` cannot make a tail of 10 mV; how the
+disturbance of the release leaves the charge on the plates was not
+traced node by node. Every wake row stays met (at most 8 cycles against
+20, and against 10 of the stretch row), so the circuit was not changed;
+the stretch row's margin at ss_cold and ff_hot is now two cycles. The
+output settles within the tolerance before ``ready`` rises in every case
+(margin 2 to 3 cycles).
 
 18.3 Systematic offset
 ----------------------
@@ -2226,3 +2278,28 @@ shaped the drawing:
 The planted layout fault (``tests/faults/amp_tail_via_missing.patch``)
 leaves out the via of one input-pair unit's source to the tail track;
 ``signoff run signoff/amp.toml`` fails LVS on it.
+
+18.5 Mismatch samples and cost
+------------------------------
+
+On the extracted amplifier the eight fixed-seed samples of ``dcgain`` at tt
+(clean-clone run of c597fea) read a DC gain of -0.033 to +0.047 dB and
+output offsets of -36.8 to +23.3 mV, and wake up in more than 24, 20, more
+than 24, 22, 20, more than 24, more than 24 and 10 cycles, five of eight
+over the specification's 20; ``ready`` comes 1 to 14.5 cycles before the
+output settles in all eight. The extracted netlist draws mismatch for its
+own devices (four driver fingers, two input units a side), so these are
+other dies than the schematic's samples (six of eight over 20 in the run of
+4586bb6), and the two sets cannot be compared sample by sample. The
+mismatch rows stay open in ``signoff/pending`` with these figures.
+
+The extraction makes each time point dearer, not the time steps more: the
+channel benches of the clean-clone run took within 5 % of the time points
+of the schematic runs above (within 2 % in all but ``response`` at
+ff_hot). ``response`` at tt, run on the schematic and
+extracted side by side on the same commit (``signoff sim ... response
+--corner tt``, with and without ``--schematic``, each on one thread, with
+up to six other simulations on the machine), took 623 s and 718 s, 15 %
+more. The clean-clone run of c597fea took 3084 s on eight cores on a quiet machine and 288 CPU-minutes in its
+channel benches (README section 5); at 15 % that is about 38 CPU-minutes
+for the extraction.

@@ -32,44 +32,72 @@ The channel is built as shown below. Leaf blocks are in capitals.
 
 ## 2. Results
 
-The table below gives each row of the specification with its figures. Every
-transistor figure comes from the schematic (no block is drawn yet), simulated
-in ngspice with the kit's models by `.ci/run` (`signoff run
-signoff/lowpass.toml`) in a clean clone of commit 4586bb6, at tt (1.8 V,
+The table below gives each row of the specification with its figures. They
+come from `.ci/run` (`signoff run signoff/lowpass.toml`) in a clean clone of
+commit c597fea, simulated in ngspice with the kit's models at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
-85 C, low passives). The sequencer's bench, its flow and the model rows are
-not built yet. `signoff/pending` lists every row that is not met or not yet
-measured.
+85 C, low passives). The six amplifiers are simulated as extracted from
+their drawn layout (Magic, capacitance only); every other block is its
+schematic, so the sign-off reports the channel rows as met on the
+schematic. The sequencer's bench, its flow and the model rows are not built yet.
+`signoff/pending` lists every row that is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -6.01 dB | -5.98 dB | -6.00 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.53 dB | not judged | not judged | `response` |
-| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.037 to +0.042 dB | not run | not run | `dcgain` |
-| Wake-up, cases 1 and 2 | at most 20 cycles | 5 / 6 cycles | 7 / 8 cycles | 5 / 6 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 3 cycles | 4 cycles | `wake` |
-| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 5 to more than 24 cycles, 6 of 8 samples over (not met) | not run | not run | `dcgain` |
-| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 4 / 4 cycles | 2 / 2 cycles | 4 / 4 cycles | `wake` |
-| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to +4 cycles, 6 of 8 samples below (not met) | not run | not run | `dcgain` |
-| Amplifier DC gain, worst position | at least 60 dB | 80.6 dB | 82.2 dB | 76.8 dB | `loop` |
-| Amplifier phase margin, worst position | at least 60 deg | 79.1 deg | 83.3 deg | 75.4 deg | `loop` |
-| CMFB phase margin, worst position | at least 60 deg | 94.0 deg | 96.7 deg | 90.4 deg | `loop` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.96 dB | -5.95 dB | -5.96 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.49 dB | not judged | not judged | `response` |
+| DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.033 to +0.047 dB | not run | not run | `dcgain` |
+| Wake-up, cases 1 and 2 | at most 20 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 5 cycles | `wake` |
+| Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 10 to more than 24 cycles, 5 of 8 samples over (not met) | not run | not run | `dcgain` |
+| Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 3 / 3 cycles | 2 / 2 cycles | 2 / 2 cycles | `wake` |
+| Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -1 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
+| Amplifier DC gain, worst position | at least 60 dB | 78.9 dB | 80.5 dB | 74.5 dB | `loop` |
+| Amplifier phase margin, worst position | at least 60 deg | 80.4 deg | 84.1 deg | 77.0 deg | `loop` |
+| CMFB phase margin, worst position | at least 60 deg | 94.6 deg | 96.2 deg | 91.4 deg | `loop` |
 | Bias settling, worst of four cases | at most 10 us | 1.06 us | 1.19 us | 0.96 us | `startup` |
-| Supply current, enabled | at most 80 uA, tt | 67.6 uA | not judged | not judged | `power` |
-| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0017 uA | 0.0013 uA | 0.058 uA | `power` |
+| Supply current, enabled | at most 80 uA, tt | 67.7 uA | not judged | not judged | `power` |
+| Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0018 uA | 0.0013 uA | 0.058 uA | `power` |
 | Sequence faults: restarts, falls of `ready`, clock periods without `gclk` (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
 | Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
 | Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
-| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 5 / 6 cycles | 7 / 8 cycles | 5 / 6 cycles | `wake` |
+| Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
+| Amplifier area, drawn | none | 7205 um2 (131 x 55 um) | | | `signoff run signoff/amp.toml` |
+| Amplifier wiring capacitance, extracted, all nets / each output | none | 589 fF / 98.0 and 96.8 fF | | | Magic extraction |
+| Amplifier systematic offset, extracted, no mismatch | none; target at most 550 uV, a tenth of the 5.5 mV random sigma (Design Notes 18.3) | 0.0023 uV | 0.0033 uV | 0.0043 uV | `amp_offset`, outside CI |
 
-The output offset over the eight mismatch samples is -11.6 to +28.5 mV at tt
-(same run). The dummy gates of commit 4586bb6 draw their own mismatch, so its
-eight samples need not be the dies of earlier runs. The `loop` and `startup` rows read the same worst figures as in
-the run of 39a9298, and neither their blocks nor their decks changed; their
-per-corner figures above are from that run. That clean-clone run (3140 s)
-shared the machine with two long section records and, for its first half,
-three channel records, so its time is no cost record (section 5).
+The output offset over the eight mismatch samples is -36.8 to +23.3 mV at
+tt (same run). The extracted netlist has other devices than the schematic
+(the drivers as four fingers, the input pair as two units a side), so its
+eight samples are other dies than those of earlier runs. The supply
+current at ss_cold and ff_hot, 46.8 and 92.8 uA, is printed by the same run
+and not judged.
+
+The next table sets the schematic beside the extracted amplifier at every
+corner. Both columns are from commit c597fea: the extracted one is the
+clean-clone run above, the schematic one `signoff sim
+signoff/lowpass.toml response wake power loop --corner tt,ss_cold,ff_hot
+--schematic`, run outside CI on the same commit (the schematics carry no
+wire loads since this commit).
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| Amplifier DC gain, worst position | 80.6 dB | 78.9 dB | 82.2 dB | 80.5 dB | 76.8 dB | 74.5 dB |
+| Amplifier phase margin, worst position | 79.2 deg | 80.4 deg | 83.4 deg | 84.1 deg | 75.5 deg | 77.0 deg |
+| CMFB phase margin, worst position | 94.2 deg | 94.6 deg | 96.9 deg | 96.2 deg | 90.6 deg | 91.4 deg |
+| Gain at 1 kHz below DC gain | -5.981 dB | -5.965 dB | -5.991 dB | -5.945 dB | -5.984 dB | -5.959 dB |
+| Output at 4 kHz below DC gain | 48.26 dB | 48.49 dB | 48.52 dB | 48.50 dB | 48.50 dB | 48.58 dB |
+| Wake-up, cases 1 / 2 | 5 / 6 cycles | 6 / 7 cycles | 6 / 8 cycles | 7 / 8 cycles | 4 / 5 cycles | 7 / 8 cycles |
+| Wake-up, case 3 | 4 cycles | 4 cycles | 3 cycles | 4 cycles | 4 cycles | 5 cycles |
+| Ready margin, cases 1 / 2 | 4 / 4 cycles | 3 / 3 cycles | 3 / 2 cycles | 2 / 2 cycles | 5 / 5 cycles | 2 / 2 cycles |
+| Supply current, enabled | 67.6 uA | 67.7 uA | 46.8 uA | 46.8 uA | 92.7 uA | 92.8 uA |
+
+The drawn drivers and input pair lower the DC gain by 1.7 to 2.3 dB (the
+kit's models are binned by finger width), and the extracted wiring on the
+CMFB's capacitor plates and on `cmc` lengthens the output common mode's
+settling after the integrators' release, which adds one to three cycles to
+the wake-up (Design Notes section 18.2). Every row stays met.
 
 The specification judges distortion on the model, which is not built. In
 transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
@@ -87,7 +115,8 @@ ss_cold, -63.0 dB at tt and -70.2 dB at ff_hot, against -54.9, -62.1 and
 4586bb6 have not been run (`tone_distortion` in `signoff/pending`). The
 crossings of the supply, temperature and passive ranges, and the mismatch
 samples at ss_cold and ff_hot, were run outside CI on earlier circuits and
-are in the design notes (sections 11 and 12).
+are in the design notes (sections 11 and 12). Every distortion figure
+above is from the schematic; none was run on the extracted amplifier.
 
 ## 3. Set-Up
 
@@ -144,60 +173,44 @@ The repository is laid out as follows.
 `response` and `dcgain` run the sequencer's RTL in Icarus through ngspice's
 `d_cosim`, with the kit's output buffers as transistors; `wake`, `power`,
 `startup` and the planted fault run the whole transistor sequencer with a
-breakpoint guide at each clock edge while the clock runs, and `xmu=0.25`
-(Design Notes, sections 2, 8 and 15). Every channel bench runs with ngspice's
-default truncation-error tolerance and a 500 ns maximum step. The table gives
-each bench of the clean-clone run of commit 39a9298 pinned to two cores
-(`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this 8-core
-machine, with other simulations on the other six cores): its
-simulated time, its runs and the minutes of those runs, from each run's deck
-to the last file of its folder. Each run is one ngspice process on one
-thread, and two ran at a time, so its minutes are its CPU-minutes.
+breakpoint guide at each clock edge while the clock runs, `xmu=0.25` and
+`chgtol=1e-16` (Design Notes, sections 2, 8, 15 and 17). Every channel
+bench runs with ngspice's default truncation-error tolerance and a 500 ns
+maximum step, and simulates the six amplifiers as extracted. The table
+gives each bench of the clean-clone run of commit c597fea
+(`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with
+nothing else running): its simulated time, its runs and the minutes of
+those runs, from each run's deck to the last file of its folder. Each run
+is one ngspice process on one thread, so its minutes are its CPU-minutes.
 
 | Bench | Simulated time a run | Runs | Minutes, all runs | Minutes a run |
 |---|---|---|---|---|
-| `response` (RTL sequencer) | 2.8 ms | 3 | 49.4 | 14.5 to 19.2 |
-| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 100.3 | 11.0 to 13.4 |
-| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 94.6 | 10.5 to 13.3 (cases 1, 2), 18.9 to 20.1 (case 3) |
-| `power` | 1.0 ms | 3 | 16.1 | 5.1 to 5.8 |
-| `loop` | AC | 3 | 0.5 | 0.1 to 0.2 |
-| `startup` | 0.1 ms | 3 | 0.3 | 0.1 |
-| planted fault (`startup`) | 0.1 ms | one a corner | 8 s in all | |
+| `response` (RTL sequencer) | 2.8 ms | 3 | 48.4 | 14.8 to 17.8 |
+| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 104.2 | 11.9 to 14.8 |
+| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 116.5 | 15.1 to 16.0 (cases 1, 2), 20.2 to 25.2 (case 3) |
+| `power` | 1.0 ms | 3 | 18.3 | 5.6 to 6.5 |
+| `loop` | AC | 3 | 0.8 | 0.2 to 0.3 |
+| `startup` | 0.1 ms | 3 | 0.2 | 0.1 |
+| planted fault (`startup`) | 0.1 ms | one a corner | 6 s in all | |
+| `signoff/amp.toml` (extraction, DRC, LVS, `loop`, planted layout fault) | AC | 3 | about 0.5 | |
 
-The benches took about 261 CPU-minutes in all, against a target of 150, and
-`.ci/run` took 8240 s (137 minutes) on two cores, against the target of 100
-minutes and over the 120-minute limit of a two-core machine, so CI does not
-yet land there (`ci_time` in `signoff/pending`). The clean-clone run of
-4296a42 took 306 CPU-minutes: the RTL sequencer cut `response` and `dcgain`
-from 221 to 150 minutes, while `wake` rose from 69 to 95 minutes, most of it
-in case 3 (about 12 to 20 minutes a run), for a reason not yet analysed.
+The benches took 288 CPU-minutes in all, and `.ci/run` took 3084 s (51
+minutes) on eight cores. Both miss the targets: the project's aim of 30
+minutes on eight cores, the 35 minutes and 200 CPU-minutes that the
+drawing of the amplifier was to keep, and the 150 CPU-minutes that a
+two-core machine with its 120-minute limit needs (`ci_time` in
+`signoff/pending`). The extracted amplifiers cost about 15 %
+more a time point than their schematics (`response` at tt side by side,
+623 s against 718 s, Design Notes section 18.5), about 38 of the 288
+CPU-minutes, with the same number of time points within 5 %.
 
-The refactor of commit 87c2ebe (one search for the integrator releases, the
-same generated netlist) was then run once more as a clean clone on all eight
-cores with nothing else running: `.ci/run` took 2370 s (40 minutes) against
-the specification's 30-minute aim, the benches about 238 CPU-minutes, and
-every row of the sign-off table (worst, least and greatest figure) came out
-the same as in the two-core run.
-
-Commit 58d05ce changed the sections (beta reset to the references, six
-switches more a section) and the figures of the channel benches. Its
-clean-clone run (`CI=true HOME=$(mktemp -d) bash .ci/run`, eight cores)
-passed in 3440 s while five long simulations shared the machine, and that
-of commit c88b6c9 (README, datasheet and pending rows only) in 4375 s with
-the same figures in every row. Commit 8b16933 (N02's top-plate switch, two
-switches more a section) passed its clean-clone run in 3542 s, with 258
-CPU-minutes of user time in all, while three long section simulations
-shared the machine. None of these is a cost record, and the table above, from 39a9298, has not been measured again; `ci_time` stays
-open with the figures of 39a9298.
-
-Commit 1e2eb44 sets `chgtol=1e-16` in the benches that run the transistor
-sequencer (`wake`, `power`, the planted fault), which section 15 of the
-design notes found to cost 15 to 45 % more time points there. Its
-clean-clone run on eight cores passed in 3141 s while five long section and
-channel records shared the machine (13 simulations on 8 cores at times),
-and that of commit 4586bb6 (the dummy gates) in 3140 s beside two section
-records and, for its first half, three channel records, so the added cost
-was not measured. In the run of 4586bb6, from
-each run's deck to its last file, `wake` took 122.5 minutes in all (18.5 to
-22.2 a run), `power` 25.6, `dcgain` 119.3 and `response` 52.5, all inflated
-by the sharing.
+Earlier records: the clean-clone run of 39a9298 pinned to two cores
+(`taskset -c 0,1`) took 8240 s and 261 CPU-minutes (`response` 49.4,
+`dcgain` 100.3, `wake` 94.6, `power` 16.1); the RTL sequencer had cut
+`response` and `dcgain` from 221 to 150 minutes in 4296a42. Since then
+`chgtol=1e-16` (1e2eb44) added time points to `wake` and `power` (15 to
+45 % in section 15's windows), and the runs of 1e2eb44 to 4586bb6 shared
+the machine with long records, so they measured no cost. Against 39a9298
+(two cores, under another load),
+`wake` rose by 22 minutes and `power` by 2, which holds both `chgtol` and
+the extraction; `response` and `dcgain` moved by less than 4 minutes.
