@@ -15,22 +15,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from hogback.netlist import spice_lines
+
 OUTPUTS = {"outp": "otap", "outn": "otan"}
 EXTRA_PORTS = ["otap", "otan", "cmc", "vbref"]
 
 
 class LoopError(Exception):
     pass
-
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def _subckt(lines, name):
@@ -78,7 +70,7 @@ def _ota_side(nets, model):
 
 def split(netlist_text, name="amp"):
     """Return the text of the loop-break subcircuit NAME_loop."""
-    body = _subckt(_logical_lines(netlist_text), name)
+    body = _subckt(spice_lines(netlist_text), name)
     header = body[0].split()
     ports = header[2:]
     missing = [port for port in list(OUTPUTS) if port not in ports]

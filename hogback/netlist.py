@@ -31,6 +31,17 @@ class NetlistError(ValueError):
 # ============================================================================
 # Kit cell ports
 # ============================================================================
+def spice_lines(text):
+    """Lines of a SPICE netlist with each '+' continuation joined to its line."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
 def read_cell_ports(path):
     """Port order of every .subckt in a SPICE library, keyed by cell name."""
     try:
@@ -38,15 +49,8 @@ def read_cell_ports(path):
     except OSError as error:
         raise NetlistError(f"cannot read cell library {path}: {error}") from None
 
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
     cells = {}
-    for line in lines:
+    for line in spice_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
