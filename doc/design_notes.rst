@@ -2266,8 +2266,8 @@ against their subcircuits, then joined in the top cell. Three things
 shaped the drawing:
 
 - Magic's ``box`` reads lambda unless ``units microns`` is set, so the
-  first CMFB came out at twice its size. The CMFB procedure now sets the
-  unit and puts it back; the OTA gives every value with a ``um`` suffix.
+  first CMFB came out at twice its size. Every box of the script now goes
+  through one set of helpers that gives each value with a ``um`` suffix.
 - A MIM capacitor must keep 1.34 um from another capacitor's metal3, so
   the CMFB capacitors sit at a 10 um pitch.
 - A common centroid of the two sense units a side needs an axis across the

@@ -5,50 +5,71 @@
 # Run from build/layout with the kit's Magic rc file. Writes amp.gds there.
 
 # ============================================================================
+# Drawing helpers shared by every cell (all coordinates in um)
+# ============================================================================
+# Every value carries a um suffix, because Magic's box reads lambda
+# otherwise.
+
+proc um_box {x1 y1 x2 y2} {
+    set xl [expr {min($x1, $x2)}]
+    set xh [expr {max($x1, $x2)}]
+    set yl [expr {min($y1, $y2)}]
+    set yh [expr {max($y1, $y2)}]
+    box [format %.3fum $xl] [format %.3fum $yl] [format %.3fum $xh] [format %.3fum $yh]
+}
+
+proc um_paint {layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc um_square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    um_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Port label on a box of the top cell of the edit
+proc um_pin {name layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ============================================================================
 # OTA
 # ============================================================================
 # ----------------------------------------------------------------------------
 # Drawing helpers (all coordinates in um)
 # ----------------------------------------------------------------------------
 
-proc ota_box {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc ota_square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    ota_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc ota_via1 {x y} {
-    ota_square metal1 $x $y 0.32
-    ota_square metal2 $x $y 0.32
-    ota_square via1   $x $y 0.26
+    um_square metal1 $x $y 0.32
+    um_square metal2 $x $y 0.32
+    um_square via1   $x $y 0.26
 }
 
 proc ota_via2 {x y} {
-    ota_square metal2 $x $y 0.40
-    ota_square metal3 $x $y 0.50
-    ota_square via2   $x $y 0.28
+    um_square metal2 $x $y 0.40
+    um_square metal3 $x $y 0.50
+    um_square via2   $x $y 0.28
 }
 
 proc ota_via3 {x y} {
-    ota_square metal3 $x $y 0.50
-    ota_square metal4 $x $y 0.50
-    ota_square via3   $x $y 0.32
+    um_square metal3 $x $y 0.50
+    um_square metal4 $x $y 0.50
+    um_square via3   $x $y 0.32
 }
 
 # horizontal metal2 track
 proc ota_track {y x1 x2 {width 0.3}} {
     set half [expr {$width / 2.0}]
-    ota_box metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    um_paint metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # vertical metal1 wire
 proc ota_column {x y1 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
-    ota_box metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    um_paint metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # metal1 drop from a device terminal at yfrom to a track at ytrack
@@ -68,10 +89,10 @@ proc ota_tap {kind x1 x2 y} {
     } else {
         set diff nsubdiff; set cont nsc
     }
-    ota_box $diff   $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    ota_box $cont   [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    ota_box locali  $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    ota_box mcon    [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    um_paint $diff   $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    um_paint $cont   [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    um_paint locali  $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    um_paint mcon    [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
 }
 
 # Kit device with its origin at (x, y), optionally flipped left to right
@@ -89,12 +110,6 @@ proc ota_place {name device x y flip args} {
         sideways
     }
     select clear
-}
-
-proc ota_pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # ----------------------------------------------------------------------------
@@ -205,19 +220,19 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
 
     # rails
-    ota_box metal1 0 0 $width 1.0
-    ota_box metal1 0 [expr {$height - 1.0}] $width $height
+    um_paint metal1 0 0 $width 1.0
+    um_paint metal1 0 [expr {$height - 1.0}] $width $height
     ota_tap p 1.3 [expr {$width - 1.3}] 0.5
 
     # vss rail over the switch row
-    ota_box metal1 22.45 8.8 37.6 9.4
+    um_paint metal1 22.45 8.8 37.6 9.4
     ota_tap p 22.6 37.4 9.1
-    ota_box metal1 22.17 1.0 23.29 2.945
-    ota_box metal1 22.45 1.0 23.0 9.4
+    um_paint metal1 22.17 1.0 23.29 2.945
+    um_paint metal1 22.45 1.0 23.0 9.4
 
     # vdd rail between the pfet rows, strapped to the side columns
-    ota_box nwell 14.8 12.95 46.2 18.7
-    ota_box metal1 15.0 15.0 45.5 15.6
+    um_paint nwell 14.8 12.95 46.2 18.7
+    um_paint metal1 15.0 15.0 45.5 15.6
     ota_tap n 15.2 45.3 $t_vdd
     ota_track $t_vdd $x_vdd 15.3
     ota_track $t_vdd 45.2 [expr {$width - $x_vdd}]
@@ -229,17 +244,17 @@ proc draw_ota {} {
     ota_via1 45.2 $t_vdd
 
     # tail well and its guard ring
-    ota_box nwell 20.7 21.8 40.3 26.3
-    ota_box nsubdiff 20.9 22.0 40.1 22.4
-    ota_box nsubdiff 20.9 25.6 40.1 26.0
-    ota_box nsubdiff 20.9 22.0 21.3 26.0
-    ota_box nsubdiff 39.7 22.0 40.1 26.0
-    ota_box locali 20.9 22.0 40.1 22.4
-    ota_box locali 20.9 25.6 40.1 26.0
-    ota_box locali 20.9 22.0 21.3 26.0
-    ota_box locali 39.7 22.0 40.1 26.0
-    ota_box nsc 21.1 22.115 39.9 22.285
-    ota_box nsc 21.1 25.715 39.9 25.885
+    um_paint nwell 20.7 21.8 40.3 26.3
+    um_paint nsubdiff 20.9 22.0 40.1 22.4
+    um_paint nsubdiff 20.9 25.6 40.1 26.0
+    um_paint nsubdiff 20.9 22.0 21.3 26.0
+    um_paint nsubdiff 39.7 22.0 40.1 26.0
+    um_paint locali 20.9 22.0 40.1 22.4
+    um_paint locali 20.9 25.6 40.1 26.0
+    um_paint locali 20.9 22.0 21.3 26.0
+    um_paint locali 39.7 22.0 40.1 26.0
+    um_paint nsc 21.1 22.115 39.9 22.285
+    um_paint nsc 21.1 25.715 39.9 25.885
 
     # ------------------------------------------------------------------------
     # Drivers and first-stage loads
@@ -248,7 +263,7 @@ proc draw_ota {} {
     foreach {xc sign} [list 9.345 1 51.655 -1] {
         # sources down to vss
         foreach dx {-2.58 0 2.58} {
-            ota_box metal1 [expr {$xc + $dx - 0.115}] 0.9 [expr {$xc + $dx + 0.115}] 2.1
+            um_paint metal1 [expr {$xc + $dx - 0.115}] 0.9 [expr {$xc + $dx + 0.115}] 2.1
         }
         # drains across the device on metal2
         set x_col [expr {$sign > 0 ? $x_out : $width - $x_out}]
@@ -257,13 +272,13 @@ proc draw_ota {} {
         foreach dx {-1.29 1.29} { ota_via1 [expr {$xc + $dx}] 2.3 }
         ota_via1 $x_col 2.3
         # gate fingers joined, up to the mid track
-        ota_box metal1 [expr {$xc - 2.415}] 7.105 [expr {$xc + 2.415}] 7.335
+        um_paint metal1 [expr {$xc - 2.415}] 7.105 [expr {$xc + 2.415}] 7.335
         ota_via1 $xc $t_mid
     }
 
     # load and replica sources down to vss
     foreach x {12.815 22.285 23.175 28.355 33.535 38.715 48.185} {
-        ota_box metal1 [expr {$x - 0.115}] 0.9 [expr {$x + 0.115}] 2.1
+        um_paint metal1 [expr {$x - 0.115}] 0.9 [expr {$x + 0.115}] 2.1
     }
 
     # load gates on loadbias, replica gates on nbias
@@ -271,19 +286,19 @@ proc draw_ota {} {
     foreach x {25.32 35.68} { ota_drop $x 3.2 $t_nbias }
 
     # diode-connected replica and loadbias devices
-    ota_box metal1 27.10 2.80 27.58 3.335
-    ota_box metal1 32.28 2.80 32.76 3.335
+    um_paint metal1 27.10 2.80 27.58 3.335
+    um_paint metal1 32.28 2.80 32.76 3.335
 
     # load drains up to the mid track
-    ota_box metal1 16.99 1.945 18.11 2.945
+    um_paint metal1 16.99 1.945 18.11 2.945
     ota_column 17.55 2.5 7.41 0.5
     ota_via1 17.55 $t_mid
-    ota_box metal1 42.89 1.945 44.01 2.945
+    um_paint metal1 42.89 1.945 44.01 2.945
     ota_column 43.45 2.5 7.41 0.5
     ota_via1 43.45 $t_mid
 
     # replica sink drain to vbref
-    ota_box metal1 37.71 2.3 38.27 2.945
+    um_paint metal1 37.71 2.3 38.27 2.945
     ota_drop 38.12 2.3 $t_vbref
 
     # ------------------------------------------------------------------------
@@ -292,7 +307,7 @@ proc draw_ota {} {
 
     # sources up to the local vss rail
     foreach x {24.695 27.795 33.205 36.305} {
-        ota_box metal1 [expr {$x - 0.115}] 8.3 [expr {$x + 0.115}] 8.9
+        um_paint metal1 [expr {$x - 0.115}] 8.3 [expr {$x + 0.115}] 8.9
     }
 
     # gates
@@ -307,7 +322,7 @@ proc draw_ota {} {
         30.895 31.16 $t_mid \
         33.995 34.26 $t_mid \
         37.095 37.36 $t_loadbias] {
-        ota_box metal1 [expr {min($x_strip - 0.115, $x_drop - 0.15)}] 8.1 \
+        um_paint metal1 [expr {min($x_strip - 0.115, $x_drop - 0.15)}] 8.1 \
             [expr {max($x_strip + 0.115, $x_drop + 0.15)}] 8.465
         ota_drop $x_drop 8.3 $track
     }
@@ -349,7 +364,7 @@ proc draw_ota {} {
             ota_drop $x 13.3 $c_cmc
             ota_via1 [expr {$x + 0.645 * $sign}] $t_out
             set x_source [expr {$x - 0.645 * $sign}]
-            ota_box metal1 [expr {$x_source - 0.115}] 14.5 [expr {$x_source + 0.115}] 15.1
+            um_paint metal1 [expr {$x_source - 0.115}] 14.5 [expr {$x_source + 0.115}] 15.1
         }
     }
     ota_track $t_out $x_out 25.3
@@ -358,26 +373,26 @@ proc draw_ota {} {
     ota_via1 [expr {$width - $x_out}] $t_out
 
     # vbref diode
-    ota_box metal1 26.80 13.195 27.26 13.9
+    um_paint metal1 26.80 13.195 27.26 13.9
     ota_drop 26.5 13.3 $c_vbref
 
     # cmc to loadbias branch
     ota_drop 30.5 13.3 $c_cmc
-    ota_box metal1 31.03 13.7 31.56 14.63
+    um_paint metal1 31.03 13.7 31.56 14.63
     ota_drop 31.41 13.8 $c_loadbias
 
     # power-down pfets
     foreach x {28.5 32.5 34.5} { ota_drop $x 13.3 $c_en }
-    ota_box metal1 27.69 13.62 28.22 14.04
+    um_paint metal1 27.69 13.62 28.22 14.04
     ota_drop 27.84 13.8 $c_vbref
-    ota_box metal1 32.78 13.62 33.31 14.04
+    um_paint metal1 32.78 13.62 33.31 14.04
     ota_drop 33.16 13.8 $c_cmc
-    ota_box metal1 34.78 13.62 35.31 14.04
+    um_paint metal1 34.78 13.62 35.31 14.04
     ota_drop 35.16 13.8 $c_ibias
 
     # sources up to vdd
     foreach x {25.855 28.895 29.855 32.105 34.105} {
-        ota_box metal1 [expr {$x - 0.115}] 13.9 [expr {$x + 0.115}] 15.1
+        um_paint metal1 [expr {$x - 0.115}] 13.9 [expr {$x + 0.115}] 15.1
     }
 
     ota_track $c_ibias 14.35 35.32
@@ -395,7 +410,7 @@ proc draw_ota {} {
         33.5 1 -1   36.5 1 -1   39.5 1 -1
     } {
         set x_source [expr {$x + 1.145 * $source}]
-        ota_box metal1 [expr {$x_source - 0.115}] 15.5 [expr {$x_source + 0.115}] 16.0
+        um_paint metal1 [expr {$x_source - 0.115}] 15.5 [expr {$x_source + 0.115}] 16.0
         ota_drop $x 18.2 $b_ibias
     }
 
@@ -403,14 +418,14 @@ proc draw_ota {} {
     foreach {x sign track} [list 21.5 1 $b_tail 24.5 1 $b_tail 30.5 1 $b_nbias \
                                  36.5 -1 $b_tail 39.5 -1 $b_tail] {
         set x_drop [expr {$x + 1.41 * $sign}]
-        ota_box metal1 [expr {min($x + 1.03 * $sign, $x + 1.56 * $sign)}] 17.4 \
+        um_paint metal1 [expr {min($x + 1.03 * $sign, $x + 1.56 * $sign)}] 17.4 \
             [expr {max($x + 1.03 * $sign, $x + 1.56 * $sign)}] 17.92
         ota_drop $x_drop 17.4 $track
     }
 
     # bias diodes
-    ota_box metal1 28.30 17.7 28.76 18.355
-    ota_box metal1 32.24 17.7 32.70 18.355
+    um_paint metal1 28.30 17.7 28.76 18.355
+    um_paint metal1 32.24 17.7 32.70 18.355
 
     ota_track $b_ibias 0 39.66
     ota_track $b_nbias 31.75 47.06
@@ -432,12 +447,12 @@ proc draw_ota {} {
 
     # dummies fully on tail, guard ring tied where their strips cross it
     foreach x {23.0 38.0} {
-        ota_box metal1 [expr {$x - 1.26}] 24.6 [expr {$x - 0.8}] 25.255
-        ota_box metal1 [expr {$x + 0.8}] 24.6 [expr {$x + 1.26}] 25.255
+        um_paint metal1 [expr {$x - 1.26}] 24.6 [expr {$x - 0.8}] 25.255
+        um_paint metal1 [expr {$x + 0.8}] 24.6 [expr {$x + 1.26}] 25.255
     }
     foreach x {21.855 39.145} {
-        ota_square metal1 $x 22.2 0.29
-        ota_square mcon $x 22.2 0.17
+        um_square metal1 $x 22.2 0.29
+        um_square mcon $x 22.2 0.17
     }
 
     # gates up to the input tracks
@@ -463,24 +478,24 @@ proc draw_ota {} {
         ota_column $xm [expr {$t_mid - 0.16}] [expr {$b_mid + 0.16}]
         ota_via1 $xm $t_mid
         ota_via1 $xm $b_mid
-        ota_box metal1 [expr {min($xr, $xm) - 0.125}] 8.9 [expr {max($xr, $xm) + 0.15}] 9.3
+        um_paint metal1 [expr {min($xr, $xm) - 0.125}] 8.9 [expr {max($xr, $xm) + 0.15}] 9.3
 
         # second-stage output up to the capacitor bottom plate
         ota_column $xo 2.14 [expr {$t_plate + 0.16}]
         ota_via1 $xo $t_plate
-        ota_box metal2 [expr {min($xo, $xo + 0.3 * $sign) - 0.15}] [expr {$t_plate - 0.16}] \
+        um_paint metal2 [expr {min($xo, $xo + 0.3 * $sign) - 0.15}] [expr {$t_plate - 0.16}] \
             [expr {max($xo, $xo + 0.3 * $sign) + 0.2}] 30.15
         ota_via2 [expr {$xo + 0.1 * $sign}] 29.9
-        ota_box metal3 [expr {min($xo - 0.3 * $sign, $xo + 0.9 * $sign)}] 29.5 \
+        um_paint metal3 [expr {min($xo - 0.3 * $sign, $xo + 0.9 * $sign)}] 29.5 \
             [expr {max($xo - 0.3 * $sign, $xo + 0.9 * $sign)}] 30.3
 
         # resistor head up to the capacitor top plate
         ota_via1 $xr 51.85
-        ota_box metal2 [expr {$xr - 0.2}] 51.0 [expr {$xr + 0.2}] 52.05
+        um_paint metal2 [expr {$xr - 0.2}] 51.0 [expr {$xr + 0.2}] 52.05
         ota_via2 $xr 51.2
-        ota_box metal3 [expr {$xr - 0.25}] 50.3 [expr {$xr + 0.25}] 51.5
+        um_paint metal3 [expr {$xr - 0.25}] 50.3 [expr {$xr + 0.25}] 51.5
         ota_via3 $xr 50.6
-        ota_box metal4 [expr {min($xr - 0.25, $base + 5.0 * $sign)}] 50.3 \
+        um_paint metal4 [expr {min($xr - 0.25, $base + 5.0 * $sign)}] 50.3 \
             [expr {max($xr + 0.25, $base + 5.0 * $sign)}] 50.9
     }
 
@@ -502,13 +517,13 @@ proc draw_ota {} {
         ota_track $y [expr {$width - 2.0}] $width 0.5
     }
 
-    ota_pin vss metal1 0 0 $width 1.0
-    ota_pin vdd metal1 0 [expr {$height - 1.0}] $width $height
+    um_pin vss metal1 0 0 $width 1.0
+    um_pin vdd metal1 0 [expr {$height - 1.0}] $width $height
     foreach {name y} [list inp $g_inp inn $g_inn ibias $b_ibias en $c_en enb $t_enb rst $t_rst] {
-        ota_pin $name metal2 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
+        um_pin $name metal2 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
     }
     foreach {name y} [list outp $t_outp outn $t_outn cmc $c_cmc vbref $t_vbref] {
-        ota_pin $name metal2 [expr {$width - 1.0}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+        um_pin $name metal2 [expr {$width - 1.0}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
     }
 
     select clear
@@ -631,26 +646,6 @@ array set cmfb_device {
 # Drawing helpers
 # ============================================================================
 
-# Box in um, under the units that draw_cmfb sets
-proc cmfb_box {x1 y1 x2 y2} {
-    set xl [expr {min($x1, $x2)}]
-    set xh [expr {max($x1, $x2)}]
-    set yl [expr {min($y1, $y2)}]
-    set yh [expr {max($y1, $y2)}]
-    box values $xl $yl $xh $yh
-}
-
-proc cmfb_paint {layer x1 y1 x2 y2} {
-    cmfb_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc cmfb_square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    cmfb_paint $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc cmfb_x {side u} {
     global cmfb
     return [expr {$cmfb(axis) + $side * $u}]
@@ -670,9 +665,9 @@ proc cmfb_reach {key y x} {
 # Magic wants metal 0.03 um past a via1 area in one direction, so m1 runs
 # on along y and m2 along x.
 proc cmfb_via1 {key y x} {
-    cmfb_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    cmfb_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    cmfb_square via1 $x $y 0.26
+    um_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    um_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    um_square via1 $x $y 0.26
     cmfb_reach $key $y $x
 }
 
@@ -683,7 +678,7 @@ proc cmfb_tracks_draw {} {
         lassign $cmfb_tracks($key) y xl xh
         set xl [expr {max(0.0, $xl - 0.25)}]
         set xh [expr {min($cmfb(width), $xh + 0.25)}]
-        cmfb_paint metal2 $xl [expr {$y - $half}] $xh [expr {$y + $half}]
+        um_paint metal2 $xl [expr {$y - $half}] $xh [expr {$y + $half}]
     }
 }
 
@@ -732,7 +727,7 @@ proc cmfb_mos {kind flavour name x y} {
         set shape {w 0.84 l 0.35 topc 0 botc 1}
     }
     lassign $cmfb_device($kind,corner) dx dy
-    cmfb_box [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    um_box [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     magic::gencell sky130::$model $name {*}$shape nf 1 guard 0
 }
 
@@ -740,7 +735,7 @@ proc cmfb_mos {kind flavour name x y} {
 proc cmfb_nmos_drop {key x} {
     global cmfb
     set y [cmfb_low_y $key]
-    cmfb_paint metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $cmfb(nmos_y)
+    um_paint metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $cmfb(nmos_y)
     cmfb_via1 low,$key $y $x
 }
 
@@ -748,7 +743,7 @@ proc cmfb_nmos_drop {key x} {
 proc cmfb_pmos_drop {key name x} {
     global cmfb
     set y [cmfb_high_y $name]
-    cmfb_paint metal1 [expr {$x - 0.115}] $cmfb(pmos_y) [expr {$x + 0.115}] $y
+    um_paint metal1 [expr {$x - 0.115}] $cmfb(pmos_y) [expr {$x + 0.115}] $y
     cmfb_via1 high,$key $y $x
 }
 
@@ -761,7 +756,7 @@ proc cmfb_gate_drop {kind gate x} {
     } else {
         set start [expr {$cmfb(pmos_y) - 0.65}]
     }
-    cmfb_paint metal1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] $y
+    um_paint metal1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] $y
     cmfb_via1 gate,$gate $y $x
 }
 
@@ -797,7 +792,7 @@ proc cmfb_row {kind table side} {
         if {$previous eq $inner && [cmfb_net $inner $side] eq ""} {
             set x1 [cmfb_x $side [expr {$u - $cmfb(pitch) + $strip - 0.115}]]
             set x2 [cmfb_x $side [expr {$u - $strip + 0.115}]]
-            cmfb_paint metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+            um_paint metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         }
         set previous $outer
         incr slot
@@ -811,7 +806,7 @@ proc cmfb_risers {side} {
         set key [cmfb_net $net $side]
         set low [cmfb_low_y $key]
         set high [cmfb_high_y $net]
-        cmfb_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        um_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
         cmfb_via1 low,$key $low $x
         cmfb_via1 high,$key $high $x
     }
@@ -829,7 +824,7 @@ proc cmfb_caps {side} {
         set u [expr {($slot + 0.5) * $cmfb(cap_pitch)}]
         set x [cmfb_x $side $u]
         lassign $cmfb_device(cap,corner) dx dy
-        cmfb_box [expr {$x + $dx}] [expr {$cmfb(cap_y) + $dy}] \
+        um_box [expr {$x + $dx}] [expr {$cmfb(cap_y) + $dy}] \
             [expr {$x + $dx}] [expr {$cmfb(cap_y) + $dy}]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 6.92 l 6.92
         if {$side < 0} {
@@ -841,19 +836,19 @@ proc cmfb_caps {side} {
         set key [cmfb_net $bottom $side]
         set y [cmfb_low_y $key]
         set xb [cmfb_x $side [expr {$u + 3.2}]]
-        cmfb_paint metal3 [expr {$xb - 0.3}] [expr {$cmfb(cap_y) + 3.4}] \
+        um_paint metal3 [expr {$xb - 0.3}] [expr {$cmfb(cap_y) + 3.4}] \
             [expr {$xb + 0.3}] [expr {$y + 0.3}]
-        cmfb_square via2 $xb $y 0.4
+        um_square via2 $xb $y 0.4
         cmfb_reach low,$key $y $xb
 
         set key [cmfb_net $top $side]
         set y [cmfb_low_y $key]
         set xt [cmfb_x $side [expr {$u - 3.0}]]
-        cmfb_paint metal4 [expr {$xt - 0.3}] [expr {$cmfb(cap_y) + 3.0}] \
+        um_paint metal4 [expr {$xt - 0.3}] [expr {$cmfb(cap_y) + 3.0}] \
             [expr {$xt + 0.3}] [expr {$y + 0.3}]
-        cmfb_square metal3 $xt $y 0.6
-        cmfb_square via3 $xt $y 0.4
-        cmfb_square via2 $xt $y 0.4
+        um_square metal3 $xt $y 0.6
+        um_square via3 $xt $y 0.4
+        um_square via2 $xt $y 0.4
         cmfb_reach low,$key $y $xt
         incr slot
     }
@@ -867,15 +862,15 @@ proc cmfb_caps {side} {
 proc cmfb_ring {x1 y1 x2 y2 diffusion contact} {
     foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2 \
                                 $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        cmfb_paint $diffusion [expr {$xa - 0.205}] [expr {$ya - 0.205}] \
+        um_paint $diffusion [expr {$xa - 0.205}] [expr {$ya - 0.205}] \
             [expr {$xb + 0.205}] [expr {$yb + 0.205}]
-        cmfb_paint locali [expr {$xa - 0.085}] [expr {$ya - 0.085}] \
+        um_paint locali [expr {$xa - 0.085}] [expr {$ya - 0.085}] \
             [expr {$xb + 0.085}] [expr {$yb + 0.085}]
         if {$xa == $xb} {
-            cmfb_paint $contact [expr {$xa - 0.085}] [expr {$ya + 0.3}] \
+            um_paint $contact [expr {$xa - 0.085}] [expr {$ya + 0.3}] \
                 [expr {$xb + 0.085}] [expr {$yb - 0.3}]
         } else {
-            cmfb_paint $contact [expr {$xa + 0.3}] [expr {$ya - 0.085}] \
+            um_paint $contact [expr {$xa + 0.3}] [expr {$ya - 0.085}] \
                 [expr {$xb - 0.3}] [expr {$yb + 0.085}]
         }
     }
@@ -883,14 +878,8 @@ proc cmfb_ring {x1 y1 x2 y2 diffusion contact} {
 
 # Ring side under a rail, strapped with mcon
 proc cmfb_tie {x1 x2 y} {
-    cmfb_paint mcon [expr {$x1 + 0.5}] [expr {$y - 0.085}] \
+    um_paint mcon [expr {$x1 + 0.5}] [expr {$y - 0.085}] \
         [expr {$x2 - 0.5}] [expr {$y + 0.085}]
-}
-
-proc cmfb_port {name layer x1 y1 x2 y2} {
-    cmfb_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 proc cmfb_stub_y {net} {
@@ -908,8 +897,6 @@ proc cmfb_stub_y {net} {
 proc draw_cmfb {} {
     global cmfb cmfb_tracks cmfb_nmos cmfb_pmos cmfb_device cmfb_stubs
     load cmfb
-    set units [units]
-    units microns
     array unset cmfb_tracks
 
     # A copy of the cell read from disk is cleared before drawing
@@ -950,25 +937,24 @@ proc draw_cmfb {} {
     set top    [expr {$height - $cmfb(tie_inset)}]
     cmfb_ring $left $bottom $right $cmfb(ptap_top) psd psc
     cmfb_tie $left $right $bottom
-    cmfb_paint nwell [expr {$left - 0.45}] [expr {$cmfb(ntap_bottom) - 0.45}] \
+    um_paint nwell [expr {$left - 0.45}] [expr {$cmfb(ntap_bottom) - 0.45}] \
         [expr {$right + 0.45}] [expr {$height - 0.15}]
     cmfb_ring $left $cmfb(ntap_bottom) $right $top nsd nsc
     cmfb_tie $left $right $top
 
     # rails
-    cmfb_paint metal1 0 0 $width $cmfb(rail)
-    cmfb_paint metal1 0 [expr {$height - $cmfb(rail)}] $width $height
+    um_paint metal1 0 0 $width $cmfb(rail)
+    um_paint metal1 0 [expr {$height - $cmfb(rail)}] $width $height
 
     # ports
-    cmfb_port vdd metal1 0 [expr {$height - $cmfb(rail)}] $width $height
-    cmfb_port vss metal1 0 0 $width $cmfb(rail)
+    um_pin vdd metal1 0 [expr {$height - $cmfb(rail)}] $width $height
+    um_pin vss metal1 0 0 $width $cmfb(rail)
     set half [expr {$cmfb(track) / 2.0}]
     foreach {net edge} $cmfb_stubs {
         lassign [cmfb_stub_y $net] key y
         set x [expr {$edge eq "left" ? 0.0 : $width - 0.5}]
-        cmfb_port $net metal2 $x [expr {$y - $half}] [expr {$x + 0.5}] [expr {$y + $half}]
+        um_pin $net metal2 $x [expr {$y - $half}] [expr {$x + 0.5}] [expr {$y + $half}]
     }
-    units {*}$units
 }
 
 # ============================================================================
@@ -1012,15 +998,15 @@ proc draw_amp {} {
     amp_place cmfb $right
 
     # supplies across the gap
-    ota_box metal1 $left 0 $right 1.0
-    ota_box metal1 $left [expr {$top - 1.0}] [expr {$left + 1.8}] $top
-    ota_box metal1 [expr {$left + 1.0}] [expr {$amp(cmfb_height) - 1.0}] [expr {$left + 1.8}] $top
-    ota_box metal1 [expr {$left + 1.0}] [expr {$amp(cmfb_height) - 1.0}] $right $amp(cmfb_height)
+    um_paint metal1 $left 0 $right 1.0
+    um_paint metal1 $left [expr {$top - 1.0}] [expr {$left + 1.8}] $top
+    um_paint metal1 [expr {$left + 1.0}] [expr {$amp(cmfb_height) - 1.0}] [expr {$left + 1.8}] $top
+    um_paint metal1 [expr {$left + 1.0}] [expr {$amp(cmfb_height) - 1.0}] $right $amp(cmfb_height)
 
     # shared nets, metal2 from each stub to a metal3 riser
     foreach {net y_ota y_cmfb x} $amp_crossings {
-        ota_box metal2 [expr {$left - 0.5}] [expr {$y_ota - $half}] [expr {$x + $half}] [expr {$y_ota + $half}]
-        ota_box metal2 [expr {$x - $half}] [expr {$y_cmfb - $half}] [expr {$right + 0.5}] [expr {$y_cmfb + $half}]
+        um_paint metal2 [expr {$left - 0.5}] [expr {$y_ota - $half}] [expr {$x + $half}] [expr {$y_ota + $half}]
+        um_paint metal2 [expr {$x - $half}] [expr {$y_cmfb - $half}] [expr {$right + 0.5}] [expr {$y_cmfb + $half}]
         ota_via2 $x $y_ota
         ota_via2 $x $y_cmfb
         set y_low  [expr {min($y_ota, $y_cmfb) - $half}]
@@ -1028,26 +1014,26 @@ proc draw_amp {} {
         if {$net in {outp outn}} {
             set y_high $top
         }
-        ota_box metal3 [expr {$x - $half}] $y_low [expr {$x + $half}] $y_high
+        um_paint metal3 [expr {$x - $half}] $y_low [expr {$x + $half}] $y_high
     }
 
     # ports of the top cell
-    ota_box metal1 0 0 1.0 1.0
-    ota_pin vss metal1 0 0 1.0 1.0
-    ota_box metal1 0 [expr {$top - 1.0}] 1.0 $top
-    ota_pin vdd metal1 0 [expr {$top - 1.0}] 1.0 $top
+    um_paint metal1 0 0 1.0 1.0
+    um_pin vss metal1 0 0 1.0 1.0
+    um_paint metal1 0 [expr {$top - 1.0}] 1.0 $top
+    um_pin vdd metal1 0 [expr {$top - 1.0}] 1.0 $top
     foreach {net y} {inp 27.2 inn 26.5 ibias 18.75 en 12.1 enb 5.85 rst 6.55} {
-        ota_box metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
-        ota_pin $net metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
+        um_paint metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
+        um_pin $net metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
     }
     set end [expr {$right + $cmfb(width)}]
     foreach {net y} {vcmo 17.9 ph1 21.6 ph1b 22.6 ph2 23.6 ph2b 24.6 preset 25.6 presetb 26.6 hold 27.6 holdb 28.6} {
-        ota_box metal2 [expr {$end - 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
-        ota_pin $net metal2 [expr {$end - 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
+        um_paint metal2 [expr {$end - 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
+        um_pin $net metal2 [expr {$end - 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
     }
     foreach {net y_ota y_cmfb x} $amp_crossings {
         if {$net in {outp outn}} {
-            ota_pin $net metal3 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] $top
+            um_pin $net metal3 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] $top
         }
     }
     select clear
