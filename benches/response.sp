@@ -13,7 +13,8 @@ Xdut  vdd 0 inp inn outp outn clk en ready channel_rtl
 * A step of D and both tones from the start; the post fits the last
 * millisecond, 1.7 ms after the release of the integrators.
 .param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd}
-.param d=0.1 a1k=0.2 a4k=0.4
+.param d=0.1 a1k=0.2 a4k=0.4 accuracy=0
+.csparam accuracy={accuracy}
 Vdd   vdd  0 {vdd}
 Vdrv  vdrv 0 {vdd}
 Ven   en_src 0 pwl(0 0 20u 0 22u {vdd})
@@ -32,6 +33,18 @@ Rsn   t4n  inn 1k
 
 .control
 set num_threads=1
+* accuracy 0 is ngspice's defaults, 1 the distortion setting and 2 the
+* reference, as in the tone bench, and 4 the distortion setting's reltol
+* alone
+if $&accuracy = 1
+  option trtol=1 xtrtol=1 reltol=3e-4
+end
+if $&accuracy = 2
+  option trtol=1 xtrtol=1 reltol=1e-4
+end
+if $&accuracy = 4
+  option reltol=3e-4
+end
 save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 tran 20n 2.8m 0 500n
 let vout = v(outp) - v(outn)

@@ -43,7 +43,11 @@ def response(time, clock, vout, vdd):
     fit is the DC output. The channel is symmetric in a run without mismatch,
     so its offset is not removed here.
     """
-    instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    return response_fit(*measure.read_ph1(time, vout, clock, vdd))
+
+
+def response_fit(instants, samples):
+    """Figures of response from the reads at the ends of ph1."""
     freqs = list(TONES)
     amplitudes, constant = measure.fit_tones(*_window(instants, samples, *RESPONSE_WINDOW), freqs)
     dc_db = measure.db(constant / RESPONSE_STEP)
@@ -305,16 +309,21 @@ def fitted_distortion(instants, samples, release, sections=None):
 
 
 def tone(time, clock, vout, reset, vdd):
-    """Distortion of the full-scale tone in every one-period window.
+    """Distortion of the full-scale tone, fitted and in every one-period window.
 
-    The windows start TONE_SETTLE_CYCLES after the last release.
+    The windows start TONE_SETTLE_CYCLES after the last release; a record
+    too short for one gives the fitted figure alone, with a count of 0.
     """
     instants, samples = measure.read_ph1(time, vout, clock, vdd)
     start = tone_start(time, reset, vdd)
+    fitted, fit_amplitudes = fitted_distortion(instants, samples, measure.releases(time, reset, vdd)[-1])
+    figures = [("thd_fit_db", fitted), ("fundamental_fit_mv", 1e3 * fit_amplitudes[0])]
+    if instants[-1] - TONE_WINDOW < start:
+        return figures + [("windows", 0)]
     windows, amplitudes = window_distortion(instants, samples, start)
-    figures = [(f"thd_{round(end * 1e3)}ms_db", value) for end, value in windows]
-    fitted, _ = fitted_distortion(instants, samples, measure.releases(time, reset, vdd)[-1])
-    return figures + [("thd_fit_db", fitted), ("thd_last_db", measure.distortion_db(amplitudes)),
+    figures += [("windows", len(windows))]
+    figures += [(f"thd_{round(end * 1e3)}ms_db", value) for end, value in windows]
+    return figures + [("thd_last_db", measure.distortion_db(amplitudes)),
                       ("fundamental_last_mv", 1e3 * amplitudes[0]),
                       ("third_last_uv", 1e6 * amplitudes[2])]
 

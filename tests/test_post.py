@@ -421,9 +421,16 @@ def test_tone_windows_start_after_the_last_release():
     assert [name for name in figures if name.endswith("ms_db")] == ["thd_9ms_db", "thd_10ms_db"]
 
 
-def test_tone_short_record_fails():
+def test_tone_short_record_gives_the_fit_alone():
+    figures = dict(post.tone(*tone_record(0.5e-3, duration=6.2e-3), VDD))
+    assert figures["windows"] == 0
+    assert figures["thd_fit_db"] == pytest.approx(-60.0, abs=0.05)
+    assert "thd_last_db" not in figures
+
+
+def test_tone_record_too_short_for_the_fit_fails():
     with pytest.raises(measure.MeasureError):
-        post.tone(*tone_record(0.5e-3, duration=7e-3), VDD)
+        post.tone(*tone_record(0.5e-3, duration=5e-3), VDD)
 
 
 def test_section_tone_reads_both_outputs_and_both_phases():
