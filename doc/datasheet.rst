@@ -206,6 +206,24 @@ is named. Each row names its bench. The limits are the specification's.
      - 0.0013 uA
      - 0.058 uA
      - ``power``
+   * - THD at 200 Hz, 1 V peak-to-peak differential, model
+     - at most -60 dB
+     - -100.5 dB
+     - -104.5 dB
+     - -83.3 dB
+     - ``model``
+   * - Model against transistors, gain at 1 kHz
+     - at most 0.2 dB
+     - 0.043 dB
+     - see the README
+     - see the README
+     - ``agreement``
+   * - Output noise, 20 Hz to 20 kHz, estimate (stretch)
+     - at most 200 uVrms
+     - 394 uVrms
+     - 337 uVrms
+     - 450 uVrms
+     - ``noise``
 
 The figures come from the sign-off run by ``.ci/run`` in a clean clone of
 commit c597fea. Limits marked tt are judged at tt alone, and the other
@@ -215,8 +233,13 @@ amplifier has other devices than its schematic, so these samples are other
 dies than those of earlier runs, and the samples at ss_cold and ff_hot in
 Design Notes section 12 were run on the schematic of earlier circuits. The
 same figures on the schematic of the same commit are in the README's
-results and in Design Notes section 18.2. The model rows (THD at 200 Hz,
-agreement at 1 kHz) and the noise estimate are not built yet.
+results and in Design Notes section 18.2. The model rows and the noise
+estimate come from ``signoff sim`` runs of the ``model``, ``agreement`` (tt)
+and ``noise`` benches on the same circuit outside CI (Design Notes section
+19). The model's distortion is its own figure: the transistors read far
+more (Design Notes section 19.2), so the row is met by a model that misses
+the mechanism of the transistors' distortion. The noise figure is an
+estimate from ``.noise`` and kT/C and misses the stretch target.
 
 A section alone, with section 2 as its load, was also run by hand on the
 schematic at ss_cold with a 1 V differential step

@@ -2303,3 +2303,280 @@ up to six other simulations on the machine), took 623 s and 718 s, 15 %
 more. The clean-clone run of c597fea took 3084 s on eight cores on a quiet machine and 288 CPU-minutes in its
 channel benches (README section 5); at 15 % that is about 38 CPU-minutes
 for the extraction.
+
+19. Real-Number Model
+=====================
+
+The channel's model (``model/section.sv``, ``model/channel.sv``, run by
+``model/channel_tb.sv`` in Icarus Verilog through ``hogback/realmodel.py``)
+writes the charge at each virtual ground phase by phase, as
+``hogback/section.py`` does, with the non-idealities that the block
+simulations of the ``model`` bench measure at the run's corner
+(``hogback/model.py``). Each of the six amplifiers holds its virtual ground
+at minus a cubic of its output (finite gain and DC curvature), clips at its
+swing, and slews and settles in each phase from its unity-gain frequency and
+slew rate with the feedback factor of that phase. Each branch whose top
+plate switches (S01, S21, N02, I12, S22, Cr) adds the charge that the S01
+bench measures beyond C v as a cubic in the voltage that it samples, and C2
+and alpha, whose top plates never leave the virtual ground, add the charge
+that their bottom-plate gates leave on them. With every parameter ideal the
+model equals ``hogback.section.cascade`` to 1e-9 of full scale
+(``tests/test_realmodel.py``).
+
+19.1 Block simulations
+----------------------
+
+The amplifier is simulated loaded as the second integrator of section 2 in
+ph2, the largest load at the lowest feedback factor (0.84), with the common
+mode held by the inductor servo of ``benches/loop.sp``: a DC sweep of the
+differential output, fitted over +-0.8 V, an AC run and a step through
+5 kohm (``hogback/ampchar.py``). The swing is the output at which the
+incremental gain has fallen 20 dB, the unity-gain frequency that of the
+single-pole asymptote, and the slew rate the slope between 20 and 60 % of
+the step. S01 of section 1 is simulated as it is wired, with the phases of
+``phasegen`` loaded as in the channel and its virtual ground held by a
+source at vcmi, on 17 input levels from -0.8 to +0.8 V
+(``hogback/branchchar.py``); C2 and alpha likewise, their bottom plates
+driven through 100 ohm (``hogback/floatchar.py``). The figures below are
+from ``signoff sim signoff/lowpass.toml model --corner tt,ss_cold,ff_hot``
+on the extracted amplifier, outside CI.
+
+.. list-table:: Model parameters from the block simulations
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain at zero output (1 / amp_a1)
+     - 8793
+     - 10612
+     - 5332
+   * - amp_a3 (1/V2)
+     - 3.96e-6
+     - 3.93e-6
+     - 5.47e-6
+   * - amp_swing, differential (V)
+     - 1.562
+     - 1.417
+     - 1.704
+   * - amp_gbw (MHz)
+     - 1.385
+     - 1.460
+     - 1.387
+   * - amp_slew (V/us)
+     - 1.73
+     - 1.48
+     - 2.01
+   * - unit_c (fF)
+     - 99.97
+     - 114.48
+     - 86.60
+   * - branch_q1 (C/V)
+     - -4.87e-17
+     - -2.10e-17
+     - -2.68e-17
+   * - branch_q3 (C/V3)
+     - 3.66e-17
+     - 2.23e-17
+     - -1.87e-17
+   * - c2_q1 (C/V)
+     - -1.87e-16
+     - -1.64e-16
+     - -3.31e-16
+   * - c2_q3 (C/V3)
+     - 1.21e-16
+     - 8.63e-17
+     - 1.77e-16
+   * - alpha_q1 (C/V)
+     - 2.80e-15
+     - 1.73e-15
+     - 2.87e-15
+   * - alpha_q3 (C/V3)
+     - -1.39e-15
+     - -5.56e-16
+     - -9.90e-16
+
+The even terms are at the level of the fits' noise, as a symmetric branch
+gives. S01's cubic charge at full scale is 9e-5 of its linear charge at tt.
+Without C2's dummy gates (a scratch copy at tt) c2_q1 reads -3.44e-15 C/V,
+the 3 fF/V a side of section 9, and about 18 times less with them. Each
+corner takes 4 to 5 minutes of one core on a loaded machine, most of it the
+three ngspice runs of the switched branches.
+
+19.2 Distortion against the transistors
+---------------------------------------
+
+The ``model`` bench reads the distortion of the full-scale 200 Hz tone
+(1 V peak-to-peak differential, harmonics 2 to 9, over eight periods of the
+tone after two) from the parameters of its own corner. The transistor
+records of ``make tone-long RECORD=6.2m TONE_CORNERS=tt,ss_cold,ff_hot``
+(``accuracy=1``, the sequencer's RTL, the extracted amplifier, fitted
+distortion of section 16.6) on the same circuit were started outside CI
+and had run for three hours of one core each, unfinished, when the
+clean-clone CI run of this commit was started, so their figures are not in
+this document. The last transistor records of the channel (commit e1d9a91,
+schematic, before C2's dummy gates) read -63.0, -65.4 and -70.2 dB at tt,
+ss_cold and ff_hot (section 17.3), and the section of 4586bb6 reads
+-60.8 dB at tt at section 2's output (section 17.2).
+
+Against those earlier transistor figures the model reads 13 to 39 dB less
+distortion, more than 6 dB at every corner, so it misses the mechanism
+that makes the transistors' distortion (``model_distortion`` in
+``signoff/pending``). Two attempts are recorded.
+The first model carried the amplifiers and the S01 branch alone and read
+-90.3, -96.3 and -93.3 dB at tt, ss_cold and ff_hot. The second added the
+charge that the bottom-plate gates of C2 and alpha leave on plates whose
+other side stays on the virtual ground (section 9's mechanism), and reads
+-100.5, -104.5 and -83.3 dB. Its parts at tt: the amplifiers alone -113 dB,
+C2's term alone -90.5 dB, C2 without its dummy gates -76.8 dB. Every term
+that the benches measure is two orders below what the transistors show.
+What the benches leave out is the switching itself: their virtual grounds
+are held by sources, the levels are DC, and the gates that open on one
+edge (alpha's and beta's, C2's and alpha's) are simulated one branch at a
+time, so a charge that depends on which of them opens first, or that the
+amplifier's input takes during the edge, is not seen. Section 17 found
+that every switch made ideal takes the transistor figure to -80 dB or
+better, so the missing term is switch charge, and only a run of the
+channel or the section with single switches made ideal can find which.
+
+The C2 term depends on the resistance that drives the bottom plate: with
+1 kohm instead of 100 ohm, c2_q3 changes sign and the whole model reads
+-81.6 dB at tt. The amplifier's output impedance at the gate's edge was not
+measured.
+
+19.3 Simulator accuracy of the gain at 1 kHz
+--------------------------------------------
+
+The ``response`` deck takes an ``accuracy`` parameter as the tone benches do
+(0 ngspice's defaults, 1 the distortion accuracy, 2 the reference, and 4
+``reltol=3e-4`` alone). At the defaults the channel reads -5.9646 dB at tt
+(the agreement's test run of section 19.4, and -5.965 dB in the clean-clone
+run of c597fea). ``signoff sim signoff/lowpass.toml response --corner tt
+--at accuracy=1`` and ``--at accuracy=2``, started outside CI with five
+other simulations on the machine, had not finished after the bench's 90
+minutes of one core and were stopped by its time-out, against 12 to 23
+minutes at the defaults. Started again with a longer time-out, both were
+stopped after 72 minutes of one core, unfinished, to leave the machine to
+the clean-clone CI run. With ``reltol=3e-4`` alone (``--at accuracy=4``,
+54 minutes of one core under the same load) the channel reads -5.9195 dB at
+1 kHz and 48.547 dB at 4 kHz, against -5.9646 and 48.493 dB at the
+defaults, so the defaults read the gain at 1 kHz at least 0.045 dB low, more
+than the 0.02 dB asked of the agreement's transistor side. On an older
+circuit the default truncation-error tolerance alone moved it by 0.022 dB
+against ``trtol=1`` (section 8). The row is judged at every corner, so the
+agreement at the distortion accuracy would cost over 270 CPU-minutes a CI
+run, and at ``reltol=3e-4`` about 160. The agreement's transistor side runs
+at the defaults, which reads the row 0.043 dB at tt; ``reltol=3e-4`` would
+read about 0.088 dB. The setting is listed as ``agreement_accuracy`` in
+``signoff/pending`` until a setting within 0.02 dB of the reference fits
+CI.
+
+19.4 Agreement
+--------------
+
+The ``agreement`` bench runs the ``response`` deck on the transistor channel
+(``hogback/agreement.py``, every include inlined onto the run's netlist),
+then the model with parameters from the block simulations of the same
+corner, fed with the deck's input (a step of 0.1 V with tones of 0.2 V at
+1 kHz and 0.4 V at 4 kHz) at the transistor channel's own ph1 ends from the
+release of its integrators, and reads both through the ``response`` fit over
+1.8 to 2.8 ms. A test run at tt (``signoff sim signoff/lowpass.toml
+agreement --corner tt``, default accuracy, outside CI) read -5.9646 dB in
+transistors and -6.0077 dB in the model, 0.043 dB apart against the
+specification's 0.2 dB, and 48.49 against 48.52 dB at 4 kHz. The row is
+judged at every corner, so CI runs the channel three times more.
+
+19.5 Noise estimate
+-------------------
+
+The ``noise`` bench (``hogback/noise.py``) estimates the output noise from
+20 Hz to 20 kHz. ngspice has no periodic noise analysis, so every source is
+taken as a sample frozen at the end of a phase and carried to the output by
+the charge equations with a charge injected for each sample: kT/C on each
+side whenever a switch opens on a branch (the unit capacitor simulated at
+the corner, the corner's temperature), and each amplifier's differential
+noise at its virtual ground from ``.noise`` in the loads of
+``benches/loop.sp`` for that phase, its part above half the clock folded
+into independent samples and its part below, mostly flicker noise, taken as
+one voltage seen by both phases. The bench fails if any poly resistor makes
+no noise; the two zero resistors of each amplifier give 6 to 10 % of its
+virtual ground's noise. ``.noise`` runs on the default sparse solver.
+
+.. list-table:: Output noise estimate, 20 Hz to 20 kHz (uVrms), ``signoff sim ... noise``, outside CI
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - kT/C
+     - Amplifiers
+   * - tt, 27 C
+     - 393.6
+     - 192.2
+     - 343.5
+   * - ss_cold, -40 C
+     - 337.2
+     - 158.3
+     - 297.8
+   * - ff_hot, 85 C
+     - 450.2
+     - 225.5
+     - 389.7
+
+The estimate misses the specification's stretch target of 200 uVrms at
+every corner. The amplifiers make most of it: at tt section 2's second
+integrator gives 220 uVrms, its resampler 159 uVrms and its first
+integrator 140 uVrms, and among the kT/C terms section 2's resampler
+capacitor 117 uVrms. The design review's kT/C figure (182 uVrms with
+1-unit branches in both sections, about 150 uVrms with section 2 at two
+units) left out the resamplers' Cr; without Cr the bench gives 182.3 and
+149.5 uVrms. Cr is 4 units in both sections, which reaches the output
+unfiltered.
+
+19.6 The planted circuit fault
+------------------------------
+
+A fault planted in a circuit must move the model's distortion past the
+specification's -60 dB to be caught, and with the model reading about
+13 to 39 dB less than the transistors, none of the slips that were tried
+does. Each was applied by hand to a scratch copy of the block netlist at
+tt and run through the ``model`` bench with the amplifier and S01 terms
+only (before section 19.2's second attempt).
+
+.. list-table:: Slips tried against the model bench, tt
+   :header-rows: 1
+
+   * - Slip
+     - thd_db
+   * - none
+     - -90.3
+   * - top-plate switch (vgsw) four times too wide, 1.68 um
+     - -75.0
+   * - top-plate switch ten times too wide, 4.2 um
+     - S01 bench unsettled (2.4 aC between periods)
+   * - early and main phase drivers of ``phasegen`` swapped, both phases
+     - -61.5 (-62.1 at ff_hot, S01 bench unsettled at ss_cold)
+   * - bottom-plate gate without its PMOS (gate on vdd)
+     - -90.7
+   * - signal gate's PMOS 7 um, the E5 of section 17
+     - -102.9
+   * - first-stage load mirror diode four times wider, output drivers eight times longer
+     - amplifier figures within 25 %
+   * - amplifier gain-bandwidth and slew rate a tenth (parameter file only)
+     - -57.5
+
+The last row needs a tenfold Miller capacitor or a tenth of the tail
+current, for which the drawn amplifier has no room, so no slip was planted
+(``fault_model`` in ``signoff/pending``).
+
+19.7 Cost
+---------
+
+The ``model`` bench runs five small ngspice decks and the model at each
+corner: 4.3 to 4.9 minutes of one core a corner in ``signoff sim`` on a
+machine with eight other simulations, most of it the switched branches' two
+decks (35 to 75 s each). The model itself runs 3000 clock periods in under
+a second. ``noise`` takes 11 to 15 s a corner. ``agreement`` adds one
+channel run of 2.8 ms at each corner, 23 minutes at tt on the loaded
+machine, and the block simulations of ``model`` again. The clean-clone
+run's figures are in README section 5.

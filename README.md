@@ -39,7 +39,7 @@ commit c597fea, simulated in ngspice with the kit's models at tt (1.8 V,
 85 C, low passives). The six amplifiers are simulated as extracted from
 their drawn layout (Magic, capacitance only); every other block is its
 schematic, so the sign-off reports the channel rows as met on the
-schematic. The sequencer's bench, its flow and the model rows are not built yet.
+schematic. The sequencer's bench and its flow are not built yet.
 `signoff/pending` lists every row that is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
@@ -59,9 +59,9 @@ schematic. The sequencer's bench, its flow and the model rows are not built yet.
 | Supply current, enabled | at most 80 uA, tt | 67.7 uA | not judged | not judged | `power` |
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0018 uA | 0.0013 uA | 0.058 uA | `power` |
 | Sequence faults: restarts, falls of `ready`, clock periods without `gclk` (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
-| THD at 200 Hz, model | at most -60 dB | not built | | | `model` |
-| Model against transistors at 1 kHz | at most 0.2 dB | not built | | | `agreement` |
-| Output noise, 20 Hz to 20 kHz (stretch) | at most 200 uVrms | not built | | | `noise` |
+| THD at 200 Hz, model | at most -60 dB | -100.5 dB | -104.5 dB | -83.3 dB | `model` |
+| Model against transistors at 1 kHz | at most 0.2 dB | 0.043 dB | see below | see below | `agreement` |
+| Output noise, 20 Hz to 20 kHz, estimate (stretch) | at most 200 uVrms | 394 uVrms (not met) | 337 uVrms (not met) | 450 uVrms (not met) | `noise` |
 | Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
 | Amplifier area, drawn | none | 7205 um2 (131 x 55 um) | | | `signoff run signoff/amp.toml` |
 | Amplifier wiring capacitance, extracted, all nets / each output | none | 589 fF / 98.0 and 96.8 fF | | | Magic extraction |
@@ -99,8 +99,19 @@ CMFB's capacitor plates and on `cmc` lengthens the output common mode's
 settling after the integrators' release, which adds one to three cycles to
 the wake-up (Design Notes section 18.2). Every row stays met.
 
-The specification judges distortion on the model, which is not built. In
-transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
+The model rows and the noise estimate come from `signoff sim` runs of the
+`model`, `agreement` (tt, default accuracy) and `noise` benches on this
+circuit outside CI (Design Notes section 19). The real-number model takes
+its amplifier and switch parameters from block simulations at each corner.
+It meets the distortion row, but it reads far less distortion than the
+transistors at every corner (Design Notes section 19.2), so it misses the mechanism that
+makes the transistors' distortion (`model_distortion` in
+`signoff/pending`). On the gain at 1 kHz it agrees with the transistors
+within 0.043 dB at tt. The noise is an estimate from `.noise` and kT/C,
+carried to the output by the charge equations, and the amplifiers make most
+of it.
+
+In transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
 peak-to-peak differential) is set by the switches' channel charge (Design
 Notes sections 16 and 17). With the narrow top-plate switches of commit
 e1d9a91, section 1 with section 2 as its load reads -70.1 dB at ss_cold at
@@ -136,7 +147,7 @@ the design notes:
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
 | `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
-| `make tone-long` | the channel (sequencer as RTL) with a full-scale 200 Hz tone at `TONE_CORNERS` (tt, ss_cold, ff_hot and ff, 1.98 V, 27 C by default), for `RECORD` (12.2 ms by default) at the distortion accuracy (`trtol=1`, `reltol=3e-4`); prints the sequence restarts and the distortion of each one-period window from 2.5 ms after the wake-up |
+| `make tone-long` | the channel (sequencer as RTL) with a full-scale 200 Hz tone at `TONE_CORNERS` (tt, ss_cold, ff_hot and ff, 1.98 V, 27 C by default), for `RECORD` (12.2 ms by default) at the distortion accuracy (`trtol=1`, `reltol=3e-4`); prints the sequence restarts, the distortion fitted over the record from 0.5 ms after the wake-up, and that of each one-period window from 2.5 ms after it, where the record holds one (from 7.7 ms) |
 | `make section-tone` | the same tone through section 1 alone, loaded by section 2, with the controls from sources, at `SECTION_CORNERS` (ff_hot by default) and `ACCURACY` (0 ngspice's defaults, 1 the distortion accuracy, 2 the reference); prints the distortion of both sections' outputs window by window, the virtual grounds' common mode and the second integrator's input-pair headroom |
 | `make tone-reference` | the channel's tone at ss_cold with `trtol=1` and `reltol=1e-4`, the reference that the other settings are checked against |
 
@@ -162,7 +173,8 @@ The repository is laid out as follows.
 | `spice/` | one block a file, with `section.spice` and `channel.spice` above them |
 | `rtl/`, `flow/` | wake-up sequencer and its synthesis |
 | `benches/` | ngspice decks of the sign-off benches and hand-run block benches |
-| `hogback/` | charge-level section model, capacitor array generator, measurements |
+| `model/` | real-number SystemVerilog model of the channel |
+| `hogback/` | charge-level section model, capacitor array generator, measurements, block characterisations of the model bench, noise estimate |
 | `tests/` | Python and Icarus tests, planted faults |
 | `layout/` | Magic script of the amplifier, layout picture script |
 | `signoff/` | sign-off configurations of the channel and of the drawn amplifier, the copied limits, the pending list |
