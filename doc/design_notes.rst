@@ -2414,8 +2414,9 @@ records of ``make tone-long RECORD=6.2m TONE_CORNERS=tt,ss_cold,ff_hot``
 (``accuracy=1``, the sequencer's RTL, the extracted amplifier, fitted
 distortion of section 16.6) on the same circuit were started outside CI
 and had run for three hours of one core each, unfinished, when the
-clean-clone CI run of this commit was started, so their figures are not in
-this document. The last transistor records of the channel (commit e1d9a91,
+clean-clone CI run of commit 57f9f38 was started, and were stopped after
+3.5 hours, still unfinished, to leave the machine to that run, so no
+transistor record of this circuit was read. The last transistor records of the channel (commit e1d9a91,
 schematic, before C2's dummy gates) read -63.0, -65.4 and -70.2 dB at tt,
 ss_cold and ff_hot (section 17.3), and the section of 4586bb6 reads
 -60.8 dB at tt at section 2's output (section 17.2).

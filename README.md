@@ -206,6 +206,23 @@ is one ngspice process on one thread, so its minutes are its CPU-minutes.
 | planted fault (`startup`) | 0.1 ms | one a corner | 6 s in all | |
 | `signoff/amp.toml` (extraction, DRC, LVS, `loop`, planted layout fault) | AC | 3 | about 0.5 | |
 
+The benches of the model came after that run. Their cost below was
+measured with `signoff sim` outside CI on a machine running eight or more
+other simulations, so it is an upper figure for a quiet machine.
+
+| Bench | Simulated time a run | Runs | Minutes a run, outside CI |
+|---|---|---|---|
+| `model` (five block decks and the model) | DC, AC, 6 us step, 17 levels of two periods (three decks) | 3 | 4.3 to 4.9 |
+| `agreement` (the `response` deck at ngspice's defaults, then the block decks and the model) | 2.8 ms | 3 | 23 at tt for the channel, plus about 4.5 |
+| `noise` (eleven `.noise` runs) | `.noise` | 3 | 0.2 to 0.25 |
+
+Together they add about 100 CPU-minutes to a CI run, about a third more,
+nearly all of it the three channel runs of `agreement`, which the
+specification's row judges at every corner. The clean-clone run of commit
+57f9f38 shared the machine with three long tone records for its first 40
+minutes and ran `response` in 45 to 51 minutes a run and `dcgain` in about
+42, three times the figures above, so it gives no cost figure.
+
 The benches took 288 CPU-minutes in all, and `.ci/run` took 3084 s (51
 minutes) on eight cores. Both miss the targets: the project's aim of 30
 minutes on eight cores, the 35 minutes and 200 CPU-minutes that the
