@@ -48,7 +48,8 @@ Pin          Direction  Function
 ===========  =========  ==========================================================
 vdd, vss     supply     1.62 to 1.98 V
 inp, inn     input      differential input, common mode VDD/2
-outp, outn   output     differential output, common mode VDD/2, valid in ph1
+outp, outn   output     differential output, common mode VDD/2, valid in ph1;
+                        load at most 2 pF a side (section 3)
 clk          input      60 kHz clock, ph1 while high
 en           input      enable, asynchronous
 ready        output     high from the ninth clock cycle after enable
@@ -58,7 +59,12 @@ ready        output     high from the ninth clock cycle after enable
 =======================
 
 The channel works over the conditions below. Both reference levels are made
-by a divider of the supply and follow it (Design Notes section 10).
+by a divider of the supply and follow it (Design Notes section 10). The
+output load is part of the load on the resampler of the second filter
+section, which drives the pins in ph1. The channel benches put 2 pF from
+each output to ground, and every channel figure of section 5 is made with
+that load; bench ``loop`` loads that resampler with a 33.9 um MIM capacitor
+a side (2.32 pF in the kit's model at tt).
 
 ============================  ==================  =====================
 Condition                     Value               Note
@@ -70,6 +76,7 @@ Clock edge at the pin         2 to 8 ns           ``make slow-clock``
 Input and output common mode  VDD/2               0.81 to 0.99 V
 Virtual ground VCMI           5/18 of VDD         0.45 to 0.55 V
 Output valid                  ph1, from 4 us      read at ``clk`` falling
+Output load                   2 pF at most        each of outp, outn
 ============================  ==================  =====================
 
 4. Timing
@@ -82,10 +89,15 @@ the falling edge of ``clk``. The input is sampled at the end of ph1 (shortly
 after the falling edge of ``clk``) and may change at any time.
 
 The sequence after ``en`` rises is given below in cycles of ``clk``. The
-sequencer's reset is ``en`` AND ``bias_ok``, where ``bias_ok`` is high only
-while the beta multiplier runs and the supply is above the supply-good
-threshold (1.48 V at tt, 1.57 V at ss_cold, 1.41 V at ff_hot, bench
-``startup``).
+sequencer's reset is ``en`` AND ``bias_ok``. ``bias_ok`` rises once the beta
+multiplier runs and the supply passes the supply-good threshold (1.39 V at
+tt, 1.51 V at ss_cold and 1.29 V at ff_hot on the 20 us ramp of bench
+``startup``). It falls again only at a lower supply: on a 200 us ramp the
+bias block alone rises at 1.346 V and falls at 1.271 V at tt, rises at
+1.472 V and falls at 1.412 V at ss_cold, and rises at 1.233 V at ff_hot and
+stays high down to the ramp's lowest 1.2 V (hand decks, schematic, Design
+Notes section 14). So the channel keeps running on a falling supply below
+the operating range down to those levels, and is not held in reset there.
 
 =====  ====================================================================
 Cycle  Action

@@ -937,11 +937,12 @@ The DC gain holds in every measured sample. The wake-up misses as at tt,
 from the amplifier offsets of note 7. In samples 1, 5 and 6 at ss_cold the
 integrator reset rose again at 1.50, 1.63 and 1.67 ms, with ``en`` high and
 the supply steady at 1.62 V, and the sequence ran again, so ``bias_ok`` fell
-during operation. Its supply-good threshold is 1.57 V at ss_cold without
-mismatch (bench ``startup``), 50 mV below the supply, and mismatch can take
-it to the supply. The post refuses such a run, because it finds two
-integrator releases. The cause was not analysed further, and it is listed in
-``signoff/pending``. The supply-good fix of section 14, withdrawn with the
+during operation. Its supply-good threshold was then 1.57 V at ss_cold
+without mismatch (bench ``startup``, before the fix of section 14), 50 mV
+below the supply, and mismatch can take it to the supply. The post refuses
+such a run, because it finds two integrator releases. The cause was not
+analysed further, and it is listed in ``signoff/pending``. The supply-good
+fix of section 14, withdrawn with the
 boost in commit 4296a42, has been restored, and its runs on eight mismatch
 samples at ss_cold are recorded in that section.
 

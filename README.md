@@ -36,10 +36,11 @@ The table below gives each row of the specification with its figures. They
 come from `.ci/run` (`signoff run signoff/lowpass.toml`) in a clean clone of
 commit c597fea, simulated in ngspice with the kit's models at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
-85 C, low passives). The six amplifiers are simulated as extracted from
-their drawn layout (Magic, capacitance only); every other block is its
-schematic, so the sign-off reports the channel rows as met on the
-schematic. The sequencer's bench and its flow are not built yet.
+85 C, low passives), with 2 pF from each output to ground, the largest
+load that the datasheet allows (Operating Conditions, section 3). The six
+amplifiers are simulated as extracted from their drawn layout (Magic,
+capacitance only); every other block is its schematic, so the sign-off
+reports the channel rows as met on the schematic. The sequencer's bench and its flow are not built yet.
 `signoff/pending` lists every row that is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
