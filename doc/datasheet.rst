@@ -92,7 +92,7 @@ The sequence after ``en`` rises is given below in cycles of ``clk``. The
 sequencer's reset is ``en`` AND ``bias_ok``. ``bias_ok`` rises once the beta
 multiplier runs and the supply passes the supply-good threshold (1.39 V at
 tt, 1.51 V at ss_cold and 1.29 V at ff_hot on the 20 us ramp of bench
-``startup``). It falls again only at a lower supply: on a 200 us ramp the
+``startup``, schematic, clean-clone CI of commit f4a2468). It falls again only at a lower supply: on a 200 us ramp the
 bias block alone rises at 1.346 V and falls at 1.271 V at tt, rises at
 1.472 V and falls at 1.412 V at ss_cold, and rises at 1.233 V at ff_hot and
 stays high down to the ramp's lowest 1.2 V (hand decks, schematic, Design

@@ -942,9 +942,9 @@ without mismatch (bench ``startup``, before the fix of section 14), 50 mV
 below the supply, and mismatch can take it to the supply. The post refuses
 such a run, because it finds two integrator releases. The cause was not
 analysed further, and it is listed in ``signoff/pending``. The supply-good
-fix of section 14, withdrawn with the
-boost in commit 4296a42, has been restored, and its runs on eight mismatch
-samples at ss_cold are recorded in that section.
+fix of section 14, withdrawn with the boost in commit 4296a42, has been
+restored, and its runs on eight mismatch samples at ss_cold are recorded in
+that section.
 
 13. Wake-Up Boost in Transistors
 ================================

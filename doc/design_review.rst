@@ -114,8 +114,10 @@ below.
      - A slow supply ramp with ``en`` high completes the sequence before the
        amplifiers have headroom.
      - ``bias_ok`` includes a supply-good condition: it rises at 1.39 V at
-       tt, 1.51 V at ss_cold and 1.29 V at ff_hot (bench ``startup``) and
-       falls at 1.27 V, 1.41 V and below 1.2 V (Design Notes section 14).
+       tt, 1.51 V at ss_cold and 1.29 V at ff_hot (bench ``startup``,
+       schematic, clean-clone CI of commit f4a2468) and falls at 1.27 V,
+       1.41 V and below 1.2 V (hand decks, schematic, Design Notes section
+       14).
        Bench ``wake`` case 3 ramps the supply over 2 ms with ``en`` high.
        That case is held to the wake limit by the own row ``wake_ramp`` and
        settles 4, 4 and 4 cycles after the end of the ramp at tt, ss_cold

@@ -40,8 +40,8 @@ commit c597fea, simulated in ngspice with the kit's models at tt (1.8 V,
 load that the datasheet allows (Operating Conditions, section 3). The six
 amplifiers are simulated as extracted from their drawn layout (Magic,
 capacitance only); every other block is its schematic, so the sign-off
-reports the channel rows as met on the schematic. The sequencer's bench and its flow are not built yet.
-`signoff/pending` lists every row that is not met or not yet measured.
+reports the channel rows as met on the schematic. The sequencer's bench
+and its flow are not built yet. `signoff/pending` lists every row that is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
