@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build setup arrays layout layout-plot test signoff check plots crossings slow-clock tone-long section-tone tone-reference mismatch-corners clean
+.PHONY: all build setup arrays layout layout-plot test signoff check plots crossings slow-clock tone-long section-tone tone-reference wake-ramp mismatch-corners clean
 all: build
 	signoff sim signoff/lowpass.toml response --corner $(CORNER)
 
@@ -93,6 +93,14 @@ section-tone: build
 tone-reference: build
 	$(PYTHON) -m hogback.crossings build/outside.toml
 	signoff sim build/outside.toml tone --corner ss_cold --samples 0 --at record=$(RECORD) --at accuracy=2 --out build/tone_reference
+
+# case 3 of the wake bench, a 2 ms supply ramp with en already high, 2.3 ms a
+# corner
+RAMP_CORNERS ?= tt,ss_cold,ff_hot
+
+wake-ramp: build
+	signoff sim signoff/lowpass.toml wake --corner $(RAMP_CORNERS) --at case=3 -j $(JOBS) --out build/wake_ramp
+	cat build/wake_ramp/spec/table.md
 
 mismatch-corners: build
 	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners

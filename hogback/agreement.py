@@ -60,7 +60,7 @@ def deck(header, netlist, accuracy=ACCURACY):
 
 
 def transistor_side(folder, header, netlist):
-    """Figures of the response fit on the transistor channel, and its record."""
+    """The transistor channel's record of the response deck."""
     (folder / "response.sp").write_text(deck(header, netlist))
     run = subprocess.run(["ngspice", "-b", "response.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "response.log").write_text(run.stdout + run.stderr)
@@ -78,12 +78,13 @@ def stimulus(instants):
     return value
 
 
-def model_side(folder, params_path, instants):
-    """Response fit of the model fed with the stimulus at the transistor's reads."""
+def model_side(folder, params_path, instants, release):
+    """Response fit of the model fed with the stimulus at the transistor's
+    reads after release."""
     image = realmodel.build(folder)
     vin = stimulus(instants)
     _, _, vout = realmodel.run_samples(image, params_path, vin, folder)
-    return post.response_fit(instants, vout)
+    return post.response_fit(instants, vout, release)
 
 
 def main():
@@ -93,14 +94,14 @@ def main():
 
     time, columns = transistor_side(folder, header, netlist)
     clock, vout, reset = columns[:3]
-    transistor = post.response(time, clock, vout, vdd)
+    transistor = post.response(time, clock, vout, reset, vdd)
     instants, _ = measure.read_ph1(time, vout, clock, vdd)
     release = measure.releases(time, reset, vdd)[-1]
 
     values = model.parameters(folder, header, netlist)
     params_path = folder / "model.params"
     realmodel.write_params(values, params_path)
-    fitted = model_side(folder, params_path, instants[instants > release])
+    fitted = model_side(folder, params_path, instants[instants > release], release)
 
     delta = fitted["gain_1k_db"] - transistor["gain_1k_db"]
     print(f"transistor_gain_1k_db = {transistor['gain_1k_db']:.4f}")

@@ -79,10 +79,17 @@ def read_ph1(time, value, clock, vdd, lead=READ_LEAD):
     return instants, np.interp(instants, time, value)
 
 
-def fit_tones(times, values, freqs):
-    """Least-squares amplitudes of the tones, and the constant term."""
+def fit_tones(times, values, freqs, extra=()):
+    """Least-squares amplitudes of the tones, and the constant term.
+
+    extra holds further columns, one value a sample, fitted alongside and
+    dropped from the result.
+    """
     times, values = np.asarray(times, float), np.asarray(values, float)
-    if len(times) != len(values) or len(times) < 2 * len(freqs) + 2:
+    extra = [np.asarray(column, float) for column in extra]
+    if any(len(column) != len(times) for column in extra):
+        raise MeasureError("an extra column differs in length from the samples")
+    if len(times) != len(values) or len(times) < 2 * len(freqs) + len(extra) + 2:
         raise MeasureError("too few samples for the fit")
     if not np.all(np.isfinite(values)):
         raise MeasureError("a sample is not finite")
@@ -93,7 +100,7 @@ def fit_tones(times, values, freqs):
     columns = [np.ones_like(times)]
     for freq in freqs:
         columns += [np.sin(2 * math.pi * freq * times), np.cos(2 * math.pi * freq * times)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns + extra), values, rcond=None)
     amplitudes = [math.hypot(solution[1 + 2 * k], solution[2 + 2 * k]) for k in range(len(freqs))]
     return amplitudes, float(solution[0])
 

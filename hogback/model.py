@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """python3 -m hogback.model, run by signoff as the model bench's command.
 
-Simulates the amplifier loaded as in its integrator and one switched branch
-at the run's corner, writes the parameter file of the real-number model,
+Simulates the amplifier loaded as in its integrator, one switched branch
+(S01) and the two branches whose top plates stay on the virtual ground (C2,
+alpha) at the run's corner, writes the parameter file of the real-number model,
 runs the model with the full-scale 200 Hz tone and prints its distortion."""
 
 import os

@@ -19,7 +19,7 @@ FCLK = 60e3
 STEP = 0.2
 RESPONSE_STEP = 0.1
 TONES = {1000.0: 0.2, 4000.0: 0.4}
-RESPONSE_WINDOW = (1.8e-3, 2.8e-3)
+RESPONSE_FIT_FROM = 0.1e-3
 # dcgain.sp holds the input at common mode until DCGAIN_POSITIVE, so the
 # same run gives the wake-up count on each mismatch sample
 DCGAIN_POSITIVE = 0.45e-3
@@ -29,27 +29,31 @@ DCGAIN_FIT_FROM = 0.95e-3
 DCGAIN_NUDGE = 1e-3
 
 
-def _window(instants, values, start, stop):
-    keep = (instants >= start) & (instants <= stop)
-    if keep.sum() < 4:
-        raise measure.MeasureError(f"fewer than four ph1 samples between {start} and {stop} s")
-    return instants[keep], values[keep]
-
-
-def response(time, clock, vout, vdd):
+def response(time, clock, vout, reset, vdd):
     """Gain at 1 kHz and rejection at 4 kHz, both against the DC gain.
 
     The input is a step of RESPONSE_STEP with both tones, so the constant term of the
     fit is the DC output. The channel is symmetric in a run without mismatch,
     so its offset is not removed here.
     """
-    return response_fit(*measure.read_ph1(time, vout, clock, vdd))
+    instants, samples = measure.read_ph1(time, vout, clock, vdd)
+    return response_fit(instants, samples, measure.releases(time, reset, vdd)[-1])
 
 
-def response_fit(instants, samples):
-    """Figures of response from the reads at the ends of ph1."""
+def response_fit(instants, samples, release):
+    """Figures of response from the reads at the ends of ph1.
+
+    The reads from RESPONSE_FIT_FROM after release on are fitted as a
+    constant, both tones and the ideal channel's free responses from any
+    state at release. A window that waits for the start-up transient to die
+    out reads it all the same: 1.7 ms after the release the ideal channel's
+    transient still lifts a one-millisecond window's gain at 1 kHz by
+    0.015 dB and lowers its rejection at 4 kHz by 0.19 dB.
+    """
+    keep = instants > release + RESPONSE_FIT_FROM
+    free = [column[keep] for column in free_responses(instants, release)]
     freqs = list(TONES)
-    amplitudes, constant = measure.fit_tones(*_window(instants, samples, *RESPONSE_WINDOW), freqs)
+    amplitudes, constant = measure.fit_tones(instants[keep], samples[keep], freqs, free)
     dc_db = measure.db(constant / RESPONSE_STEP)
     gains = [amplitude / TONES[freq] for amplitude, freq in zip(amplitudes, freqs)]
     return {
@@ -398,7 +402,7 @@ def main(argv):
     elif bench == "dcgain":
         figures = dcgain(time, *columns[:6], vdd)
     elif bench == "response":
-        figures = list(response(time, *columns[:2], vdd).items())
+        figures = list(response(time, *columns[:3], vdd).items())
     elif bench == "tone":
         figures = tone(time, *columns[:3], vdd)
     elif bench == "section_tone":

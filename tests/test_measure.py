@@ -44,6 +44,23 @@ def test_fit_tells_half_from_whole():
     assert measure.db(whole) - measure.db(half) == pytest.approx(6.0206, abs=1e-3)
 
 
+def test_fit_removes_extra_columns():
+    times = np.arange(90) / FCLK
+    decay = np.exp(-times / 2e-4)
+    values = 0.3 + 0.1 * np.sin(2 * math.pi * 1e3 * times) + 0.5 * decay
+    (plain,), _ = measure.fit_tones(times, values, [1e3])
+    (one,), offset = measure.fit_tones(times, values, [1e3], [decay])
+    assert one == pytest.approx(0.1, rel=1e-9)
+    assert offset == pytest.approx(0.3, abs=1e-9)
+    assert abs(plain - 0.1) > 1e-3
+
+
+def test_fit_refuses_a_short_extra_column():
+    times = np.arange(90) / FCLK
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tones(times, np.sin(2 * math.pi * 1e3 * times), [1e3], [np.ones(89)])
+
+
 def test_fit_needs_a_period():
     times = np.arange(30) / FCLK
     with pytest.raises(measure.MeasureError):

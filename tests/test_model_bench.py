@@ -100,8 +100,9 @@ def test_linear_model_reads_the_charge_model_gain(tmp_path):
     params = tmp_path / "params.txt"
     realmodel.write_params(linear_params(), params)
     instants = section.clock_times(170, FS)[0] + 1e-4
-    fitted = agreement.model_side(tmp_path, params, instants)
+    release = instants[0] - 0.5 / FS
+    fitted = agreement.model_side(tmp_path, params, instants, release)
     sections = [design.capacitors(1), design.capacitors(2)]
-    reference = post.response_fit(instants, section.cascade(sections, agreement.stimulus(instants)))
+    reference = post.response_fit(instants, section.cascade(sections, agreement.stimulus(instants)), release)
     assert fitted["gain_1k_db"] == pytest.approx(reference["gain_1k_db"], abs=1e-6)
     assert fitted["gain_1k_db"] == pytest.approx(-6.02, abs=0.1)

@@ -26,34 +26,70 @@ def waveform(duration, ph1_value):
 # ============================================================================
 # Response
 # ============================================================================
+RESPONSE_RELEASE = 0.1e-3
+
+
 def tones(dc, one, four):
     return lambda t: dc * post.RESPONSE_STEP + one * post.TONES[1000.0] * np.sin(2 * math.pi * 1e3 * t) \
         + four * post.TONES[4000.0] * np.cos(2 * math.pi * 4e3 * t)
 
 
+def response_record(duration, ph1_value):
+    time, clock, vout = waveform(duration, ph1_value)
+    reset = np.where(time < RESPONSE_RELEASE - 0.25 / FCLK, VDD, 0.0)
+    return time, clock, vout, reset
+
+
 def test_response_known_answer():
-    time, clock, vout = waveform(2.8e-3, tones(0.98, 0.49, 0.0037))
-    figures = post.response(time, clock, vout, VDD)
+    figures = post.response(*response_record(1.5e-3, tones(0.98, 0.49, 0.0037)), VDD)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
-    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.49 / 0.98), abs=1e-3)
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.49 / 0.98), abs=5e-3)
     assert figures["reject_4k_db"] == pytest.approx(20 * math.log10(0.98 / 0.0037), abs=0.02)
 
 
 def test_response_catches_half_tone():
-    time, clock, vout = waveform(2.8e-3, tones(1.0, 0.25, 0.0037))
-    assert post.response(time, clock, vout, VDD)["gain_1k_db"] == pytest.approx(-12.04, abs=0.01)
+    record = response_record(1.5e-3, tones(1.0, 0.25, 0.0037))
+    assert post.response(*record, VDD)["gain_1k_db"] == pytest.approx(-12.04, abs=0.01)
+
+
+def test_response_reads_the_ideal_channel_through_its_transient():
+    """The ideal channel from rest at release reads its own steady-state
+    gains from a 1.5 ms record, where a window fit reads 0.015 dB high."""
+    stimulus = tones(1.0, 1.0, 0.0)
+    sine = lambda t: stimulus(t) + post.TONES[4000.0] * np.sin(2 * math.pi * 4e3 * t)
+    instants = (np.arange(1, 91) + 0.5) / FCLK
+    samples = post.ideal_output(instants, RESPONSE_RELEASE, sine)
+    figures = post.response_fit(instants, samples, RESPONSE_RELEASE)
+    one, four = post.design.cascade_response_db([1e3, 4e3])
+    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_1k_db"] == pytest.approx(one, abs=1e-4)
+    assert figures["reject_4k_db"] == pytest.approx(-four, abs=1e-3)
+
+
+def test_response_absorbs_charge_left_by_reset():
+    def value(t):
+        instants = np.unique(t)
+        kick = 0.2 * post.free_responses(instants, RESPONSE_RELEASE)[3]
+        return tones(1.0, 0.5, 0.0037)(t) + np.interp(t, instants, kick)
+    figures = post.response(*response_record(1.5e-3, value), VDD)
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.5), abs=5e-3)
+    assert figures["reject_4k_db"] == pytest.approx(20 * math.log10(1.0 / 0.0037), abs=0.02)
 
 
 def test_response_inverted_dc_fails():
-    time, clock, vout = waveform(2.8e-3, tones(-1.0, 0.5, 0.0037))
     with pytest.raises(measure.MeasureError):
-        post.response(time, clock, vout, VDD)
+        post.response(*response_record(1.5e-3, tones(-1.0, 0.5, 0.0037)), VDD)
 
 
 def test_response_short_record_fails():
-    time, clock, vout = waveform(1.5e-3, tones(1.0, 0.5, 0.0037))
     with pytest.raises(measure.MeasureError):
-        post.response(time, clock, vout, VDD)
+        post.response(*response_record(1.0e-3, tones(1.0, 0.5, 0.0037)), VDD)
+
+
+def test_response_without_release_fails():
+    time, clock, vout, reset = response_record(1.5e-3, tones(1.0, 0.5, 0.0037))
+    with pytest.raises(measure.MeasureError):
+        post.response(time, clock, vout, np.full_like(reset, VDD), VDD)
 
 
 # ============================================================================
