@@ -50,12 +50,23 @@ def inline(path, root=ROOT):
 
 
 def deck(header, netlist, accuracy=ACCURACY):
-    """The response deck on the run's netlist at the given accuracy."""
+    """The response deck on the run's netlist at the given accuracy.
+
+    The deck's own supply is dropped, because a later .param wins over the
+    header's and would run every corner at 1.8 V.
+    """
     body = inline(DECK)
     title, rest = body.split("\n", 1)
     rest, count = re.subn(r"\baccuracy=\d+", f"accuracy={accuracy}", rest, count=1)
     if count != 1:
         raise AgreementError(f"{DECK.name} sets no accuracy parameter")
+    lines = rest.splitlines()
+    supplies = [k for k, line in enumerate(lines)
+                if line.lower().startswith(".param") and re.search(r"\bvdd=\S+", line)]
+    if len(supplies) != 1:
+        raise AgreementError(f"{DECK.name} sets its supply {len(supplies)} times, not once")
+    lines[supplies[0]] = re.sub(r"\s*\bvdd=\S+", "", lines[supplies[0]])
+    rest = "\n".join(lines) + "\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 

@@ -79,9 +79,24 @@ def test_deck_sets_the_accuracy_and_includes_the_run():
     assert not any(line.lower().startswith(".lib") for line in lines)
 
 
+def test_deck_takes_the_supply_from_the_header():
+    lines = agreement.deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert ".param fclk=60k clk_edge=2n vdrv_level={vdd}" in lines
+    assert not any(line.lower().startswith(".param") and "vdd=" in line for line in lines)
+
+
+@pytest.mark.parametrize("supply", ["", ".param vdd=1.8\n.param vdd=1.62\n"])
+def test_deck_without_one_supply_fails(monkeypatch, tmp_path, supply):
+    deck = tmp_path / "response.sp"
+    deck.write_text(f"title\n{supply}.param d=0.1 accuracy=0\n.end\n")
+    monkeypatch.setattr(agreement, "DECK", deck)
+    with pytest.raises(agreement.AgreementError):
+        agreement.deck("h", "n")
+
+
 def test_deck_without_accuracy_fails(monkeypatch, tmp_path):
     deck = tmp_path / "response.sp"
-    deck.write_text("title\n.param d=0.1\n.end\n")
+    deck.write_text("title\n.param vdd=1.8\n.param d=0.1\n.end\n")
     monkeypatch.setattr(agreement, "DECK", deck)
     with pytest.raises(agreement.AgreementError):
         agreement.deck("h", "n")
