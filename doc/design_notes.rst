@@ -2464,7 +2464,9 @@ the clean-clone CI run. With ``reltol=3e-4`` alone (``--at accuracy=4``,
 54 minutes of one core under the same load) the channel reads -5.9195 dB at
 1 kHz and 48.547 dB at 4 kHz, against -5.9646 and 48.493 dB at the
 defaults, so the defaults read the gain at 1 kHz at least 0.045 dB low, more
-than the 0.02 dB asked of the agreement's transistor side. On an older
+than the 0.02 dB asked of the agreement's transistor side. These runs
+read the gain through the window fit of 1.8 to 2.8 ms that section 20.1
+replaced; they compare settings on the same fit. On an older
 circuit the default truncation-error tolerance alone moved it by 0.022 dB
 against ``trtol=1`` (section 8). The row is judged at every corner, so the
 agreement at the distortion accuracy would cost over 270 CPU-minutes a CI
@@ -2482,12 +2484,17 @@ The ``agreement`` bench runs the ``response`` deck on the transistor channel
 then the model with parameters from the block simulations of the same
 corner, fed with the deck's input (a step of 0.1 V with tones of 0.2 V at
 1 kHz and 0.4 V at 4 kHz) at the transistor channel's own ph1 ends from the
-release of its integrators, and reads both through the ``response`` fit over
-1.8 to 2.8 ms. A test run at tt (``signoff sim signoff/lowpass.toml
-agreement --corner tt``, default accuracy, outside CI) read -5.9646 dB in
-transistors and -6.0077 dB in the model, 0.043 dB apart against the
-specification's 0.2 dB, and 48.49 against 48.52 dB at 4 kHz. The row is
-judged at every corner, so CI runs the channel three times more.
+release of its integrators, and reads both through the ``response`` fit.
+With the window fit over 1.8 to 2.8 ms, a test run at tt (``signoff sim
+signoff/lowpass.toml agreement --corner tt``, default accuracy, outside
+CI) read -5.9646 dB in transistors and -6.0077 dB in the model, 0.043 dB
+apart against the specification's 0.2 dB, and 48.49 against 48.52 dB at
+4 kHz. With the fit of section 20.1 and the transistor run at the
+corner's supply (section 21), the row reads 0.0401, 0.0548 and 0.0446 dB
+at tt, ss_cold and ff_hot (model -6.0251, -6.0218 and -6.0194 dB; clean-clone
+CI run of 2023826 at tt, ``signoff sim`` on e93affb outside CI at the other
+two corners). The row is judged at every corner, so CI runs the channel
+three times more.
 
 19.5 Noise estimate
 -------------------
@@ -2579,6 +2586,136 @@ corner: 4.3 to 4.9 minutes of one core a corner in ``signoff sim`` on a
 machine with eight other simulations, most of it the switched branches' two
 decks (35 to 75 s each). The model itself runs 3000 clock periods in under
 a second. ``noise`` takes 11 to 15 s a corner. ``agreement`` adds one
-channel run of 2.8 ms at each corner, 23 minutes at tt on the loaded
-machine, and the block simulations of ``model`` again. The clean-clone
-run's figures are in README section 5.
+channel run at each corner (2.8 ms, 23 minutes at tt on the loaded
+machine, and 1.5 ms since section 20.1), and the block simulations of
+``model`` again. The clean-clone run's figures are in README section 5.
+
+20. CI Over Its Time Limit
+==========================
+
+The clean-clone CI run of commit 6aefa52 was stopped at its limit of
+7200 s, during ``signoff run signoff/lowpass.toml``. The same run on this
+machine took 7136 s (6390 s for commit f4a2468), and its channel benches
+755 CPU-minutes, from each run's deck to the last file of its folder,
+against 288 in the run of c597fea (README section 5).
+
+Three causes add up. Each run took about twice as long as in the run of
+c597fea: a ``response`` run 35 to 40 minutes against 15 to 18, a
+``dcgain`` sample 26 to 35 minutes against 12 to 15. The first 0.15 ms of the
+``response`` deck at tt took 115 s of one core alone and 123 to 127 s with
+six copies beside it, so the machine's cores ran slower, not the load of
+the CI run. The ``model``, ``agreement`` and ``noise`` benches, added
+after c597fea, took 111 CPU-minutes, 103 of them the agreement's three
+channel runs. And signoff starts the runs in the order of their rows, own
+rows last, so the three runs of wake case 3 (own row ``wake_ramp``, 44 to
+51 minutes each, the longest of the run) started 60 to 67 minutes into the
+check and ended it.
+
+20.1 Fit of the start-up transient
+----------------------------------
+
+``response`` fitted a constant and both tones to the reads of its last
+millisecond, from 1.7 ms after the release of the integrators. On the
+ideal channel (charge model, the deck's input from rest at the release)
+that window reads the gain at 1 kHz 0.015 dB above the channel's steady
+state and the rejection at 4 kHz 0.19 dB below it (-6.0056 against
+-6.0206 dB, 48.490 against 48.678 dB), because the start-up transient has
+not died out. The fit now takes every read from 0.1 ms after the release,
+with the ideal channel's free responses from any state at the release as
+further columns, as the DC gain fit does. It reads the ideal channel's
+steady state exactly, and the record ends at 1.5 ms instead of 2.8 ms.
+``agreement`` runs the same deck and reads both sides through the same
+fit.
+
+The channel records of CI's run of 6aefa52 were fitted offline, cut at
+several lengths, with the fit starting 0.1 ms after the release.
+
+.. list-table:: Gain at 1 kHz and rejection at 4 kHz (dB), records of the clean-clone CI run of 6aefa52, extracted amplifiers
+   :header-rows: 1
+
+   * - Fit, record
+     - tt
+     - ss_cold
+     - ff_hot
+   * - window, 2.8 ms (before)
+     - -5.9646 / 48.493
+     - -5.9452 / 48.498
+     - -5.9593 / 48.575
+   * - free responses, 2.8 ms
+     - -5.9817 / 48.668
+     - -5.9637 / 48.698
+     - -5.9762 / 48.747
+   * - free responses, 1.6 ms
+     - -5.9848 / 48.686
+     - -5.9658 / 48.767
+     - -5.9738 / 48.742
+   * - free responses, 1.4 ms
+     - -5.9853 / 48.691
+     - -5.9651 / 48.693
+     - -5.9744 / 48.703
+
+The short records read within 0.004 dB of the whole record at 1 kHz and
+within 0.07 dB at 4 kHz. The window read 0.017 to 0.019 dB higher at 1 kHz
+and 0.17 to 0.20 dB lower at 4 kHz at every corner, the ideal channel's
+error. The free responses carry the ideal channel's poles. With C1 or S22
+of both sections changed by +0.5 % or -1 %, which moves the gain at 1 kHz
+by 0.09 to 0.18 dB, the fit of a 1.5 ms record reads the gain at 1 kHz
+within 0.008 to 0.027 dB of the steady state and the rejection within
+0.02 dB. The channel lies within 0.06 dB of the ideal gain at 1 kHz at
+every corner, so its error is smaller. Two more columns for shifted poles,
+as in the DC gain fit, made the short fits ill-conditioned (the gain at
+1 kHz off by up to 21 dB on records of 1.2 to 1.6 ms) and were left out.
+
+The DC gain fit was tried the same way on the eight samples of that run
+without its two columns for shifted poles. It moved the DC gain by up to
+0.08 dB on the whole record, so ``dcgain`` keeps its fit and its 2.45 ms
+(section 8.3).
+
+20.2 Wake case 3 outside CI
+---------------------------
+
+Case 3 of ``wake`` (a 2 ms supply ramp with ``en`` high, 2.3 ms and 46945
+time points at tt) now runs as ``make wake-ramp``, on the same deck and
+post, and prints the count for the wake limit of 20 cycles. Its last runs
+in CI (commit 6aefa52) settled 4, 4 and 5 cycles after the end of the ramp
+at tt, ss_cold and ff_hot. The target was started once at tt, with the
+Makefile and deck of commit 2023826, and stopped after its deck was
+written. That deck differs from the one of the CI run only in how the
+parameter is written (``case=3.0``).
+
+20.3 Cost after the changes
+---------------------------
+
+The clean-clone CI run of commit 2023826 on this machine, with nothing
+else running, took 4776 s, and its channel benches 578 CPU-minutes:
+``response`` 70.4 (21.9 to 25.4 minutes a run), ``agreement`` 60.6,
+``dcgain`` 278.2, ``wake`` 114.2 and ``power`` 43.3 (README section 5).
+Against the 755 CPU-minutes of 6aefa52, ``response`` and ``agreement``
+gave up 83 and case 3 146, while ``dcgain``, ``wake`` and ``power``
+took 49 more on the same decks. It printed the gain at 1 kHz -5.985,
+-5.967 and -5.975 dB at tt, ss_cold and ff_hot, within 0.002 dB of the
+offline fits of 1.4 and 1.6 ms records above, and 48.684 dB at 4 kHz at
+tt. Every figure of the benches other than ``response`` and
+``agreement`` equals that of 6aefa52. Both targets, 30 minutes on eight
+cores and 150 CPU-minutes, are still missed (``ci_time`` in
+``signoff/pending``). ``dcgain`` takes nearly half, and its record was not
+cut (section 8.3).
+
+21. Agreement Run at the Typical Supply
+=======================================
+
+The ``agreement`` bench inlines the ``response`` deck onto the run's
+netlist after the corner's header. The deck's own ``.param vdd=1.8`` came
+after the header's ``.param vdd``, and ngspice takes the last definition,
+so the transistor channel ran at 1.8 V at ss_cold and ff_hot while the
+model's block simulations ran at 1.62 and 1.98 V. The clean-clone CI run
+of 2023826 shows it: its agreement read the transistor channel at
+-5.9892 dB at ss_cold and -5.9872 dB at ff_hot against -5.9670 and
+-5.9748 dB in ``response`` on the same corners, and 0.0326 and 0.0322 dB
+of agreement. At tt, where both supplies are 1.8 V, both benches read
+-5.9850 dB. ``hogback.agreement`` now drops the deck's supply, so the
+header's holds, and a deck that sets its supply other than once fails.
+``signoff sim signoff/lowpass.toml agreement --corner ss_cold,ff_hot`` on
+commit e93affb, outside CI, then read the transistor channel at -5.9670
+and -5.9748 dB, equal to ``response``, and 0.0548 and 0.0446 dB of
+agreement against the specification's 0.2 dB.

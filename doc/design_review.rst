@@ -55,7 +55,7 @@ run that covers it. A covering item marked pending is listed in
        state.
      - Serious
      - Reset is ``en`` AND ``bias_ok``.
-     - Bench ``wake`` case 3, bench ``startup``,
+     - ``make wake-ramp`` (case 3 of bench ``wake``), bench ``startup``,
        ``tests/test_sequencer.py``
    * - R6
      - CI does not fit 30 minutes on the first plan's figures.
@@ -118,10 +118,11 @@ below.
        schematic, clean-clone CI of commit f4a2468) and falls at 1.27 V,
        1.41 V and below 1.2 V (hand decks, schematic, Design Notes section
        14).
-       Bench ``wake`` case 3 ramps the supply over 2 ms with ``en`` high.
-       That case is held to the wake limit by the own row ``wake_ramp`` and
-       settles 4, 4 and 4 cycles after the end of the ramp at tt, ss_cold
-       and ff_hot.
+       Case 3 of bench ``wake`` ramps the supply over 2 ms with ``en``
+       high. It runs as ``make wake-ramp``, outside CI since commit
+       2023826, and settled 4, 4 and 5 cycles after the end of the ramp at
+       tt, ss_cold and ff_hot in its last CI run (commit 6aefa52, own row
+       ``wake_ramp``), against the wake limit of 20 cycles.
    * - S3
      - The valid instant of the output is not defined at the pins.
      - ph1 is ``clk`` high, the output is valid from 4 us after the rising

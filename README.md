@@ -34,22 +34,23 @@ The channel is built as shown below. Leaf blocks are in capitals.
 
 The table below gives each row of the specification with its figures. They
 come from `.ci/run` (`signoff run signoff/lowpass.toml`) in a clean clone of
-commit c597fea, simulated in ngspice with the kit's models at tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V,
-85 C, low passives), with 2 pF from each output to ground, the largest
-load that the datasheet allows (Operating Conditions, section 3). The six
-amplifiers are simulated as extracted from their drawn layout (Magic,
-capacitance only); every other block is its schematic, so the sign-off
-reports the channel rows as met on the schematic. The sequencer's bench
-and its flow are not built yet. `signoff/pending` lists every row that is not met or not yet measured.
+commit 2023826 unless a row names another run, simulated in ngspice with the
+kit's models at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives)
+and ff_hot (ff, 1.98 V, 85 C, low passives), with 2 pF from each output to
+ground, the largest load that the datasheet allows (Operating Conditions,
+section 3). The six amplifiers are simulated as extracted from their drawn
+layout (Magic, capacitance only); every other block is its schematic, so the
+sign-off reports the channel rows as met on the schematic. The sequencer's
+bench and its flow are not built yet. `signoff/pending` lists every row that
+is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.96 dB | -5.95 dB | -5.96 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.49 dB | not judged | not judged | `response` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.98 dB | -5.97 dB | -5.97 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.68 dB | not judged | not judged | `response` |
 | DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.033 to +0.047 dB | not run | not run | `dcgain` |
 | Wake-up, cases 1 and 2 | at most 20 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
-| Wake-up, case 3 (2 ms supply ramp, own row) | at most 20 cycles | 4 cycles | 4 cycles | 5 cycles | `wake` |
+| Wake-up, case 3 (2 ms supply ramp), CI of 6aefa52 | at most 20 cycles | 4 cycles | 4 cycles | 5 cycles | `make wake-ramp` |
 | Wake-up, case 1, 8 mismatch samples (own row) | at most 20 cycles | 10 to more than 24 cycles, 5 of 8 samples over (not met) | not run | not run | `dcgain` |
 | Ready after the output settles, cases 1 and 2 (own row) | margin at least 0 | 3 / 3 cycles | 2 / 2 cycles | 2 / 2 cycles | `wake` |
 | Ready after the output settles, 8 mismatch samples (own row) | margin at least 0 | -14.5 to -1 cycles, 8 of 8 samples below (not met) | not run | not run | `dcgain` |
@@ -61,7 +62,7 @@ and its flow are not built yet. `signoff/pending` lists every row that is not me
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0018 uA | 0.0013 uA | 0.058 uA | `power` |
 | Sequence faults: restarts, falls of `ready`, clock periods without `gclk` (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | -100.5 dB | -104.5 dB | -83.3 dB | `model` |
-| Model against transistors at 1 kHz | at most 0.2 dB | 0.043 dB | see below | see below | `agreement` |
+| Model against transistors at 1 kHz | at most 0.2 dB | 0.040 dB | 0.055 dB | 0.045 dB | `agreement` |
 | Output noise, 20 Hz to 20 kHz, estimate (stretch) | at most 200 uVrms | 394 uVrms (not met) | 337 uVrms (not met) | 450 uVrms (not met) | `noise` |
 | Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
 | Amplifier area, drawn | none | 7205 um2 (131 x 55 um) | | | `signoff run signoff/amp.toml` |
@@ -80,7 +81,9 @@ corner. Both columns are from commit c597fea: the extracted one is the
 clean-clone run above, the schematic one `signoff sim
 signoff/lowpass.toml response wake power loop --corner tt,ss_cold,ff_hot
 --schematic`, run outside CI on the same commit (the schematics carry no
-wire loads since this commit).
+wire loads since this commit). Its gain rows were read with the window fit
+that Design Notes section 20.1 replaced, which reads the gain at 1 kHz
+about 0.02 dB high and the rejection at 4 kHz about 0.19 dB low.
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
@@ -100,17 +103,18 @@ CMFB's capacitor plates and on `cmc` lengthens the output common mode's
 settling after the integrators' release, which adds one to three cycles to
 the wake-up (Design Notes section 18.2). Every row stays met.
 
-The model rows and the noise estimate come from `signoff sim` runs of the
-`model`, `agreement` (tt, default accuracy) and `noise` benches on this
-circuit outside CI (Design Notes section 19). The real-number model takes
-its amplifier and switch parameters from block simulations at each corner.
-It meets the distortion row, but it reads far less distortion than the
-transistors at every corner (Design Notes section 19.2), so it misses the mechanism that
-makes the transistors' distortion (`model_distortion` in
-`signoff/pending`). On the gain at 1 kHz it agrees with the transistors
-within 0.043 dB at tt. The noise is an estimate from `.noise` and kT/C,
-carried to the output by the charge equations, and the amplifiers make most
-of it.
+The model rows and the noise estimate come from the same run (Design Notes
+section 19), except the agreement at ss_cold and ff_hot, which comes from
+`signoff sim` on commit e93affb outside CI, after the agreement's transistor
+run was put on the corner's supply (Design Notes section 21). The
+real-number model takes its amplifier and switch parameters from block
+simulations at each corner. It meets the distortion row, but it reads far
+less distortion than the transistors at every corner (Design Notes section
+19.2), so it misses the mechanism that makes the transistors' distortion
+(`model_distortion` in `signoff/pending`). On the gain at 1 kHz it agrees
+with the transistors within 0.055 dB at every corner. The noise is an
+estimate from `.noise` and kT/C, carried to the output by the charge
+equations, and the amplifiers make most of it.
 
 In transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
 peak-to-peak differential) is set by the switches' channel charge (Design
@@ -146,6 +150,7 @@ the design notes:
 | Command | What it runs |
 |---|---|
 | `make crossings` | `loop`, `startup`, `wake` and `response` at the five crossings of the specification's ranges |
+| `make wake-ramp` | case 3 of `wake`, a 2 ms supply ramp with `en` already high, at `RAMP_CORNERS` (tt, ss_cold and ff_hot by default); prints the cycles from the end of the ramp until the output settles, against the wake limit of 20 cycles |
 | `make mismatch-corners` | `dcgain` (DC gain and wake-up on eight mismatch samples) at ss_cold and ff_hot |
 | `make slow-clock` | the wake sequence with an 8 ns clock edge at tt, ss_cold and ff_hot |
 | `make tone-long` | the channel (sequencer as RTL) with a full-scale 200 Hz tone at `TONE_CORNERS` (tt, ss_cold, ff_hot and ff, 1.98 V, 27 C by default), for `RECORD` (12.2 ms by default) at the distortion accuracy (`trtol=1`, `reltol=3e-4`); prints the sequence restarts, the distortion fitted over the record from 0.5 ms after the wake-up, and that of each one-period window from 2.5 ms after it, where the record holds one (from 7.7 ms) |
@@ -190,7 +195,7 @@ breakpoint guide at each clock edge while the clock runs, `xmu=0.25` and
 `chgtol=1e-16` (Design Notes, sections 2, 8, 15 and 17). Every channel
 bench runs with ngspice's default truncation-error tolerance and a 500 ns
 maximum step, and simulates the six amplifiers as extracted. The table
-gives each bench of the clean-clone run of commit c597fea
+gives each bench of the clean-clone run of commit 2023826
 (`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with
 nothing else running): its simulated time, its runs and the minutes of
 those runs, from each run's deck to the last file of its folder. Each run
@@ -198,41 +203,37 @@ is one ngspice process on one thread, so its minutes are its CPU-minutes.
 
 | Bench | Simulated time a run | Runs | Minutes, all runs | Minutes a run |
 |---|---|---|---|---|
-| `response` (RTL sequencer) | 2.8 ms | 3 | 48.4 | 14.8 to 17.8 |
-| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 104.2 | 11.9 to 14.8 |
-| `wake` | 1.85 ms (cases 1, 2), 2.3 ms (case 3) | 6 | 116.5 | 15.1 to 16.0 (cases 1, 2), 20.2 to 25.2 (case 3) |
-| `power` | 1.0 ms | 3 | 18.3 | 5.6 to 6.5 |
-| `loop` | AC | 3 | 0.8 | 0.2 to 0.3 |
-| `startup` | 0.1 ms | 3 | 0.2 | 0.1 |
-| planted fault (`startup`) | 0.1 ms | one a corner | 6 s in all | |
-| `signoff/amp.toml` (extraction, DRC, LVS, `loop`, planted layout fault) | AC | 3 | about 0.5 | |
+| `response` (RTL sequencer) | 1.5 ms | 3 | 70.4 | 21.9 to 25.4 |
+| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 278.2 | 30.2 to 39.0 |
+| `wake` (cases 1 and 2) | 1.85 ms | 3 | 114.2 | 36.3 to 41.4 |
+| `power` | 1.0 ms | 3 | 43.3 | 13.1 to 15.6 |
+| `loop` | AC | 3 | 2.0 | 0.6 to 0.7 |
+| `startup` | 0.1 ms | 3 | 0.3 | 0.1 |
+| `model` (five block decks and the model) | DC, AC, 6 us step, 17 levels of two periods (three decks) | 3 | 8.1 | 2.5 to 3.1 |
+| `agreement` (the `response` deck, then the block decks and the model) | 1.5 ms | 3 | 60.6 | 19.0 to 21.9 |
+| `noise` (eleven `.noise` runs) | `.noise` | 3 | 0.4 | 0.1 to 0.2 |
+| planted fault (`startup`) | 0.1 ms | one a corner | 7 s in all | |
+| `signoff/amp.toml` (extraction, DRC, LVS, `loop`, planted layout fault) | AC | 3 | about 0.6 | |
 
-The benches of the model came after that run. Their cost below was
-measured with `signoff sim` outside CI on a machine running eight or more
-other simulations, so it is an upper figure for a quiet machine.
-
-| Bench | Simulated time a run | Runs | Minutes a run, outside CI |
-|---|---|---|---|
-| `model` (five block decks and the model) | DC, AC, 6 us step, 17 levels of two periods (three decks) | 3 | 4.3 to 4.9 |
-| `agreement` (the `response` deck at ngspice's defaults, then the block decks and the model) | 2.8 ms | 3 | 23 at tt for the channel, plus about 4.5 |
-| `noise` (eleven `.noise` runs) | `.noise` | 3 | 0.2 to 0.25 |
-
-Together they add about 100 CPU-minutes to a CI run, about a third more,
-nearly all of it the three channel runs of `agreement`, which the
-specification's row judges at every corner. The clean-clone run of commit
-57f9f38 shared the machine with three long tone records for its first 40
-minutes and ran `response` in 45 to 51 minutes a run and `dcgain` in about
-42, three times the figures above, so it gives no cost figure.
-
-The benches took 288 CPU-minutes in all, and `.ci/run` took 3084 s (51
-minutes) on eight cores. Both miss the targets: the project's aim of 30
-minutes on eight cores, the 35 minutes and 200 CPU-minutes that the
-drawing of the amplifier was to keep, and the 150 CPU-minutes that a
-two-core machine with its 120-minute limit needs (`ci_time` in
-`signoff/pending`). The extracted amplifiers cost about 15 %
-more a time point than their schematics (`response` at tt side by side,
-623 s against 718 s, Design Notes section 18.5), about 38 of the 288
-CPU-minutes, with the same number of time points within 5 %.
+The benches took 578 CPU-minutes in all, and `.ci/run` took 4776 s (80
+minutes) on eight cores. Case 3 of `wake` (2.3 ms, 44 to 51 minutes a
+corner) runs outside CI as `make wake-ramp`. On this machine the run of
+commit 6aefa52, with case 3 in CI and a 2.8 ms record in `response` and
+`agreement`, took 7136 s and 755 CPU-minutes, and the same commit's run on
+the project's CI machine was stopped at its 7200 s limit (Design Notes
+section 20). Each run takes about twice as long as in the run of commit
+c597fea (3084 s, 288 CPU-minutes, `response` 14.8 to 17.8 minutes for 2.8
+ms), because the machine's cores now run slower: the circuit is that of
+c597fea, and so are the decks at ngspice's default accuracy, and a 0.15 ms
+`response` deck at tt took 115 s of one core alone and 123 to 127 s with six
+copies beside it, so the load of the run is not the cause. Both figures miss
+the targets: the project's aim of 30 minutes on eight cores and the 150
+CPU-minutes that a two-core machine with its 120-minute limit needs
+(`ci_time` in `signoff/pending`). `dcgain`, whose eight mismatch samples the
+specification's row asks for, takes nearly half. The extracted amplifiers
+cost about 15 % more a time point than their schematics (`response` at tt
+side by side, 623 s against 718 s, Design Notes section 18.5), with the same
+number of time points within 5 %.
 
 Earlier records: the clean-clone run of 39a9298 pinned to two cores
 (`taskset -c 0,1`) took 8240 s and 261 CPU-minutes (`response` 49.4,
@@ -241,6 +242,5 @@ Earlier records: the clean-clone run of 39a9298 pinned to two cores
 `chgtol=1e-16` (1e2eb44) added time points to `wake` and `power` (15 to
 45 % in section 15's windows), and the runs of 1e2eb44 to 4586bb6 shared
 the machine with long records, so they measured no cost. Against 39a9298
-(two cores, under another load),
-`wake` rose by 22 minutes and `power` by 2, which holds both `chgtol` and
-the extraction; `response` and `dcgain` moved by less than 4 minutes.
+(two cores, under another load), `wake` rose by 22 minutes and `power` by
+2 in the run of c597fea, which holds both `chgtol` and the extraction; `response` and `dcgain` moved by less than 4 minutes.
