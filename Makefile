@@ -99,8 +99,7 @@ tone-reference: build
 RAMP_CORNERS ?= tt,ss_cold,ff_hot
 
 wake-ramp: build
-	signoff sim signoff/lowpass.toml wake --corner $(RAMP_CORNERS) --at case=3 -j $(JOBS) --out build/wake_ramp
-	cat build/wake_ramp/spec/table.md
+	signoff sim signoff/lowpass.toml wake_ramp --corner $(RAMP_CORNERS) --at case=3 -j $(JOBS) --out build/wake_ramp
 
 mismatch-corners: build
 	signoff sim signoff/lowpass.toml dcgain --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/mismatch_corners

@@ -11,8 +11,8 @@ Xdut  vdd 0 inp inn outp outn clk en ready channel_rtl
 * Stimulus
 * ============================================================================
 * A step of D and both tones from the start. The post fits every read from
-* 0.1 ms after the release of the integrators, with the filter's free
-* responses, so the record ends 1.4 ms after the release.
+* 0.7 ms after the release of the integrators with the filter's free
+* responses, so the record ends 2.1 ms after the release.
 .param vdd=1.8 fclk=60k clk_edge=2n vdrv_level={vdd}
 .param d=0.1 a1k=0.2 a4k=0.4 accuracy=0
 .csparam accuracy={accuracy}
@@ -47,7 +47,7 @@ if $&accuracy = 4
   option reltol=3e-4
 end
 save v(clk) v(outp) v(outn) v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
-tran 20n 1.5m 0 500n
+tran 20n 2.2m 0 500n
 let vout = v(outp) - v(outn)
 wrdata response.txt v(clk) vout v(xdut.int_rst) v(en) v(ready) v(xdut.gclk)
 .endc

@@ -19,7 +19,8 @@ FCLK = 60e3
 STEP = 0.2
 RESPONSE_STEP = 0.1
 TONES = {1000.0: 0.2, 4000.0: 0.4}
-RESPONSE_FIT_FROM = 0.1e-3
+RESPONSE_FIT_FROM = 0.7e-3
+RESPONSE_FIT_SPAN = 1.3e-3
 # dcgain.sp holds the input at common mode until DCGAIN_POSITIVE, so the
 # same run gives the wake-up count on each mismatch sample
 DCGAIN_POSITIVE = 0.45e-3
@@ -45,15 +46,23 @@ def response_fit(instants, samples, release):
 
     The reads from RESPONSE_FIT_FROM after release on are fitted as a
     constant, both tones and the ideal channel's free responses from any
-    state at release. A window that waits for the start-up transient to die
-    out reads it all the same: 1.7 ms after the release the ideal channel's
-    transient still lifts a one-millisecond window's gain at 1 kHz by
-    0.015 dB and lowers its rejection at 4 kHz by 0.19 dB.
+    state at release, so the start-up transient need not have died out.
+    A one-millisecond window 1.7 ms after the release, without them, reads
+    the ideal channel's gain at 1 kHz 0.017 dB high and its rejection at
+    4 kHz 0.18 dB low. The free responses carry the ideal poles, so the fit
+    starts late enough that a channel with shifted poles is not pulled
+    towards the ideal: with C1, C2, S21 or S22 2 to 5 % off, the fit over
+    0.7 to 2.1 ms after the release reads within 0.002 dB of the steady
+    state at 1 kHz and 0.004 dB at 4 kHz.
     """
     keep = instants > release + RESPONSE_FIT_FROM
+    times = instants[keep]
+    if len(times) < 2 or times[-1] - times[0] < RESPONSE_FIT_SPAN:
+        raise measure.MeasureError(f"the response fit needs {RESPONSE_FIT_SPAN * 1e3:g} ms of reads from "
+                                   f"{RESPONSE_FIT_FROM * 1e3:g} ms after the release")
     free = [column[keep] for column in free_responses(instants, release)]
     freqs = list(TONES)
-    amplitudes, constant = measure.fit_tones(instants[keep], samples[keep], freqs, free)
+    amplitudes, constant = measure.fit_tones(times, samples[keep], freqs, free)
     dc_db = measure.db(constant / RESPONSE_STEP)
     gains = [amplitude / TONES[freq] for amplitude, freq in zip(amplitudes, freqs)]
     return {
@@ -87,6 +96,8 @@ def free_responses(instants, release, count=8, sections=None):
     ph1 ends after release. Together they span every initial state of the
     two sections, so a fit can absorb whatever charge the reset left."""
     after = np.nonzero(instants > release)[0]
+    if len(after) < count:
+        raise measure.MeasureError(f"fewer than {count} ph1 reads after the release at {release} s")
     sections = sections or _sections()
     columns = []
     for index in range(count):

@@ -41,24 +41,36 @@ def response_record(duration, ph1_value):
 
 
 def test_response_known_answer():
-    figures = post.response(*response_record(1.5e-3, tones(0.98, 0.49, 0.0037)), VDD)
+    figures = post.response(*response_record(2.2e-3, tones(0.98, 0.49, 0.0037)), VDD)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-3)
-    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.49 / 0.98), abs=5e-3)
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.49 / 0.98), abs=1e-3)
     assert figures["reject_4k_db"] == pytest.approx(20 * math.log10(0.98 / 0.0037), abs=0.02)
 
 
 def test_response_catches_half_tone():
-    record = response_record(1.5e-3, tones(1.0, 0.25, 0.0037))
+    record = response_record(2.2e-3, tones(1.0, 0.25, 0.0037))
     assert post.response(*record, VDD)["gain_1k_db"] == pytest.approx(-12.04, abs=0.01)
+
+
+def deck_input(t):
+    return tones(1.0, 1.0, 0.0)(t) + post.TONES[4000.0] * np.sin(2 * math.pi * 4e3 * t)
+
+
+def steady_state(sections):
+    """Gains of a channel read from its ph1 ends long after the release."""
+    instants = (np.arange(1, 1300) + 0.5) / FCLK
+    samples = post.ideal_output(instants, RESPONSE_RELEASE, deck_input, sections=sections)
+    keep = instants > 18e-3
+    (one, four), constant = measure.fit_tones(instants[keep], samples[keep], list(post.TONES))
+    dc_db = measure.db(constant / post.RESPONSE_STEP)
+    return measure.db(one / post.TONES[1000.0]) - dc_db, dc_db - measure.db(four / post.TONES[4000.0])
 
 
 def test_response_reads_the_ideal_channel_through_its_transient():
     """The ideal channel from rest at release reads its own steady-state
-    gains from a 1.5 ms record, where a window fit reads 0.015 dB high."""
-    stimulus = tones(1.0, 1.0, 0.0)
-    sine = lambda t: stimulus(t) + post.TONES[4000.0] * np.sin(2 * math.pi * 4e3 * t)
-    instants = (np.arange(1, 91) + 0.5) / FCLK
-    samples = post.ideal_output(instants, RESPONSE_RELEASE, sine)
+    gains from a 2.2 ms record, where a window fit reads 0.017 dB high."""
+    instants = (np.arange(1, 132) + 0.5) / FCLK
+    samples = post.ideal_output(instants, RESPONSE_RELEASE, deck_input)
     figures = post.response_fit(instants, samples, RESPONSE_RELEASE)
     one, four = post.design.cascade_response_db([1e3, 4e3])
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
@@ -66,28 +78,49 @@ def test_response_reads_the_ideal_channel_through_its_transient():
     assert figures["reject_4k_db"] == pytest.approx(-four, abs=1e-3)
 
 
+@pytest.mark.parametrize("branch, scale", [("s22", 1.03), ("c1", 0.97), ("c2", 0.95)])
+def test_response_follows_shifted_poles(branch, scale):
+    """A channel with a capacitor ratio off reads its own gains, not the
+    ideal channel's, although the free responses carry the ideal poles."""
+    sections = [dict(caps, **{branch: caps[branch] * scale}) for caps in post._sections()]
+    instants = (np.arange(1, 132) + 0.5) / FCLK
+    samples = post.ideal_output(instants, RESPONSE_RELEASE, deck_input, sections=sections)
+    figures = post.response_fit(instants, samples, RESPONSE_RELEASE)
+    one, reject = steady_state(sections)
+    assert figures["gain_1k_db"] == pytest.approx(one, abs=0.003)
+    assert figures["reject_4k_db"] == pytest.approx(reject, abs=0.01)
+
+
 def test_response_absorbs_charge_left_by_reset():
     def value(t):
         instants = np.unique(t)
         kick = 0.2 * post.free_responses(instants, RESPONSE_RELEASE)[3]
         return tones(1.0, 0.5, 0.0037)(t) + np.interp(t, instants, kick)
-    figures = post.response(*response_record(1.5e-3, value), VDD)
-    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.5), abs=5e-3)
+    figures = post.response(*response_record(2.2e-3, value), VDD)
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
     assert figures["reject_4k_db"] == pytest.approx(20 * math.log10(1.0 / 0.0037), abs=0.02)
 
 
 def test_response_inverted_dc_fails():
     with pytest.raises(measure.MeasureError):
-        post.response(*response_record(1.5e-3, tones(-1.0, 0.5, 0.0037)), VDD)
+        post.response(*response_record(2.2e-3, tones(-1.0, 0.5, 0.0037)), VDD)
 
 
-def test_response_short_record_fails():
+@pytest.mark.parametrize("duration", [1.0e-3, 2.0e-3])
+def test_response_short_record_fails(duration):
     with pytest.raises(measure.MeasureError):
-        post.response(*response_record(1.0e-3, tones(1.0, 0.5, 0.0037)), VDD)
+        post.response(*response_record(duration, tones(1.0, 0.5, 0.0037)), VDD)
+
+
+def test_response_release_near_the_end_fails():
+    time, clock, vout, reset = response_record(2.2e-3, tones(1.0, 0.5, 0.0037))
+    reset = np.where((time < RESPONSE_RELEASE) | ((time > 2.1e-3) & (time < 2.11e-3)), VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        post.response(time, clock, vout, reset, VDD)
 
 
 def test_response_without_release_fails():
-    time, clock, vout, reset = response_record(1.5e-3, tones(1.0, 0.5, 0.0037))
+    time, clock, vout, reset = response_record(2.2e-3, tones(1.0, 0.5, 0.0037))
     with pytest.raises(measure.MeasureError):
         post.response(time, clock, vout, np.full_like(reset, VDD), VDD)
 
