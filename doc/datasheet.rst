@@ -132,13 +132,13 @@ is named. Each row names its bench. The limits are the specification's.
      - -6.5 to -5.5 dB
      - -5.98 dB
      - -5.97 dB
-     - -5.97 dB
+     - -5.98 dB
      - ``response``
    * - Output at 4 kHz below DC gain
      - at least 44 dB, tt
-     - 48.68 dB
-     - 48.73 dB
-     - 48.71 dB
+     - 48.66 dB
+     - 48.74 dB
+     - 48.72 dB
      - ``response``
    * - DC gain, eight mismatch samples
      - -0.3 to 0.3 dB, tt
@@ -226,9 +226,9 @@ is named. Each row names its bench. The limits are the specification's.
      - ``model``
    * - Model against transistors, gain at 1 kHz
      - at most 0.2 dB
-     - 0.040 dB
-     - 0.055 dB
-     - 0.045 dB
+     - 0.046 dB
+     - 0.050 dB
+     - 0.038 dB
      - ``agreement``
    * - Output noise, 20 Hz to 20 kHz, estimate (stretch)
      - at most 200 uVrms
@@ -238,23 +238,21 @@ is named. Each row names its bench. The limits are the specification's.
      - ``noise``
 
 The figures come from the sign-off run by ``.ci/run`` in a clean clone of
-commit 2023826, with two exceptions. The wake-up after a supply ramp runs
-as ``make wake-ramp`` outside CI and comes from the clean-clone CI run of
-commit 6aefa52 on the same deck. The agreement at ss_cold and ff_hot comes
-from ``signoff sim`` outside CI on commit e93affb, whose
-transistor run is at the corner's supply (Design Notes section 21). Limits
-marked tt are judged at tt alone, and the other corners' figures of those
-rows are printed by the same run. The wake-up and ready margin on mismatch
-samples are own rows of that run. The extracted amplifier has other
-devices than its schematic, so these samples are other dies than those of
-earlier runs, and the samples at ss_cold and ff_hot in Design Notes
+commit effa596, except the wake-up after a supply ramp, which runs as ``make
+wake-ramp`` outside CI and comes from the clean-clone CI run of commit
+6aefa52 on the same deck (4 cycles at tt again in ``make wake-ramp`` on
+effa596). Limits marked tt are judged at tt alone, and the other corners'
+figures of those rows are printed by the same run. The wake-up and ready
+margin on mismatch samples are own rows of that run. The extracted amplifier
+has other devices than its schematic, so these samples are other dies than
+those of earlier runs, and the samples at ss_cold and ff_hot in Design Notes
 section 12 were run on the schematic of earlier circuits. The figures of
 commit c597fea on the schematic are in the README's results and in Design
 Notes section 18.2. The model's distortion is its own figure: the
-transistors read far more (Design Notes section 19.2), so the row is met
-by a model that misses the mechanism of the transistors' distortion. The
-noise figure is an estimate from ``.noise`` and kT/C and misses the
-stretch target.
+transistors read far more (Design Notes section 19.2), so the row is met by
+a model that misses the mechanism of the transistors' distortion. The noise
+figure is an estimate from ``.noise`` and kT/C and misses the stretch
+target.
 
 A section alone, with section 2 as its load, was also run by hand on the
 schematic at ss_cold with a 1 V differential step

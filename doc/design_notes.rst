@@ -2490,11 +2490,10 @@ signoff/lowpass.toml agreement --corner tt``, default accuracy, outside
 CI) read -5.9646 dB in transistors and -6.0077 dB in the model, 0.043 dB
 apart against the specification's 0.2 dB, and 48.49 against 48.52 dB at
 4 kHz. With the fit of section 20.1 and the transistor run at the
-corner's supply (section 21), the row reads 0.0401, 0.0548 and 0.0446 dB
-at tt, ss_cold and ff_hot (model -6.0251, -6.0218 and -6.0194 dB; clean-clone
-CI run of 2023826 at tt, ``signoff sim`` on e93affb outside CI at the other
-two corners). The row is judged at every corner, so CI runs the channel
-three times more.
+corner's supply (section 21), the clean-clone CI run of effa596 reads
+0.0456, 0.0498 and 0.0381 dB at tt, ss_cold and ff_hot (model -6.0251,
+-6.0216 and -6.0184 dB). The row is judged at every corner, so CI runs
+the channel three times more.
 
 19.5 Noise estimate
 -------------------
@@ -2512,7 +2511,7 @@ one voltage seen by both phases. The bench fails if any poly resistor makes
 no noise; the two zero resistors of each amplifier give 6 to 10 % of its
 virtual ground's noise. ``.noise`` runs on the default sparse solver.
 
-.. list-table:: Output noise estimate, 20 Hz to 20 kHz (uVrms), ``signoff sim ... noise``, outside CI
+.. list-table:: Output noise estimate, 20 Hz to 20 kHz (uVrms), ``signoff sim ... noise`` outside CI, equal in the clean-clone CI run of effa596
    :header-rows: 1
 
    * - Corner
@@ -2587,7 +2586,7 @@ machine with eight other simulations, most of it the switched branches' two
 decks (35 to 75 s each). The model itself runs 3000 clock periods in under
 a second. ``noise`` takes 11 to 15 s a corner. ``agreement`` adds one
 channel run at each corner (2.8 ms, 23 minutes at tt on the loaded
-machine, and 1.5 ms since section 20.1), and the block simulations of
+machine, and 2.2 ms since section 20.1), and the block simulations of
 ``model`` again. The clean-clone run's figures are in README section 5.
 
 20. CI Over Its Time Limit
@@ -2599,8 +2598,8 @@ machine took 7136 s (6390 s for commit f4a2468), and its channel benches
 755 CPU-minutes, from each run's deck to the last file of its folder,
 against 288 in the run of c597fea (README section 5).
 
-Three causes add up. Each run took about twice as long as in the run of
-c597fea: a ``response`` run 35 to 40 minutes against 15 to 18, a
+Three causes add up. Each run took about 2.3 times as long as in the run
+of c597fea: a ``response`` run 35 to 40 minutes against 15 to 18, a
 ``dcgain`` sample 26 to 35 minutes against 12 to 15. The first 0.15 ms of the
 ``response`` deck at tt took 115 s of one core alone and 123 to 127 s with
 six copies beside it, so the machine's cores ran slower, not the load of
@@ -2617,89 +2616,123 @@ check and ended it.
 ``response`` fitted a constant and both tones to the reads of its last
 millisecond, from 1.7 ms after the release of the integrators. On the
 ideal channel (charge model, the deck's input from rest at the release)
-that window reads the gain at 1 kHz 0.015 dB above the channel's steady
-state and the rejection at 4 kHz 0.19 dB below it (-6.0056 against
--6.0206 dB, 48.490 against 48.678 dB), because the start-up transient has
-not died out. The fit now takes every read from 0.1 ms after the release,
-with the ideal channel's free responses from any state at the release as
-further columns, as the DC gain fit does. It reads the ideal channel's
-steady state exactly, and the record ends at 1.5 ms instead of 2.8 ms.
-``agreement`` runs the same deck and reads both sides through the same
-fit.
+that window reads the gain at 1 kHz 0.017 dB above the channel's steady
+state and the rejection at 4 kHz 0.18 dB below it (-6.0033 against
+-6.0206 dB, 48.501 against 48.678 dB), because the start-up transient has
+not died out. The fit now takes every read from 0.7 ms after the release
+to the end of a 2.2 ms record, with the ideal channel's free responses
+from any state at the release as further columns, as the DC gain fit
+does. It reads the ideal channel's steady state exactly. ``agreement``
+runs the same deck and reads both sides through the same fit.
 
-The channel records of CI's run of 6aefa52 were fitted offline, cut at
-several lengths, with the fit starting 0.1 ms after the release.
+The first version of the fit (commit 2023826) started 0.1 ms after the
+release and ended the record at 1.5 ms. On the channel records of CI's
+run of 6aefa52, cut offline, it read within 0.004 dB of the same fit over
+the whole 2.8 ms at 1 kHz, and CI's run of 2023826 read -5.985, -5.967 and
+-5.975 dB at tt, ss_cold and ff_hot. A review of that commit then showed
+that the free responses, which carry the ideal poles, pull a channel whose
+poles have moved towards the ideal channel's gain: with S22 3 % large in
+both sections the channel's gain at 1 kHz is -6.534 dB, past the
+specification's -6.5 dB, and the fit read -6.445 dB. Started later, the
+fit leaves the free responses too little of the record to bend. The
+table gives the error of each fit against the steady state on the charge
+model with one capacitor ratio changed in both sections (fit less steady
+state, gain at 1 kHz / rejection at 4 kHz, dB).
 
-.. list-table:: Gain at 1 kHz and rejection at 4 kHz (dB), records of the clean-clone CI run of 6aefa52, extracted amplifiers
+.. list-table:: Fit errors on the charge model with shifted poles
    :header-rows: 1
 
-   * - Fit, record
-     - tt
-     - ss_cold
-     - ff_hot
-   * - window, 2.8 ms (before)
-     - -5.9646 / 48.493
-     - -5.9452 / 48.498
-     - -5.9593 / 48.575
-   * - free responses, 2.8 ms
-     - -5.9817 / 48.668
-     - -5.9637 / 48.698
-     - -5.9762 / 48.747
-   * - free responses, 1.6 ms
-     - -5.9848 / 48.686
-     - -5.9658 / 48.767
-     - -5.9738 / 48.742
-   * - free responses, 1.4 ms
-     - -5.9853 / 48.691
-     - -5.9651 / 48.693
-     - -5.9744 / 48.703
+   * - Change
+     - Steady state
+     - Window, 1.8 to 2.8 ms
+     - From 0.1 ms, to 1.5 ms
+     - From 0.7 ms, to 2.2 ms
+   * - none
+     - -6.0206 / 48.678
+     - +0.0173 / -0.177
+     - 0.0000 / 0.000
+     - 0.0000 / 0.000
+   * - S22 +3 %
+     - -6.5341 / 48.778
+     - +0.0148 / -0.185
+     - +0.0896 / -0.069
+     - -0.0007 / +0.003
+   * - S22 -3 %
+     - -5.4915 / 48.579
+     - +0.0196 / -0.159
+     - -0.0960 / +0.072
+     - +0.0015 / -0.003
+   * - C1 +3 %
+     - -6.5392 / 49.245
+     - +0.0178 / -0.228
+     - +0.0522 / -0.057
+     - -0.0013 / +0.000
+   * - C1 -3 %
+     - -5.4942 / 48.094
+     - +0.0165 / -0.124
+     - -0.0527 / +0.058
+     - +0.0015 / +0.001
+   * - S21 +3 %
+     - -5.5110 / 48.134
+     - +0.0165 / -0.126
+     - -0.0512 / +0.057
+     - +0.0014 / +0.001
+   * - C2 -5 %
+     - -6.0300 / 47.909
+     - +0.0127 / -0.122
+     - +0.0717 / -0.029
+     - +0.0003 / +0.004
+   * - C2 +2 %
+     - -6.0221 / 48.978
+     - +0.0194 / -0.205
+     - -0.0258 / +0.008
+     - -0.0003 / -0.002
 
-The short records read within 0.004 dB of the whole record at 1 kHz and
-within 0.07 dB at 4 kHz. The window read 0.017 to 0.019 dB higher at 1 kHz
-and 0.17 to 0.20 dB lower at 4 kHz at every corner, the ideal channel's
-error. The free responses carry the ideal channel's poles. With C1 or S22
-of both sections changed by +0.5 % or -1 %, which moves the gain at 1 kHz
-by 0.09 to 0.18 dB, the fit of a 1.5 ms record reads the gain at 1 kHz
-within 0.008 to 0.027 dB of the steady state and the rejection within
-0.02 dB. The channel lies within 0.06 dB of the ideal gain at 1 kHz at
-every corner, so its error is smaller. Two more columns for shifted poles,
-as in the DC gain fit, made the short fits ill-conditioned (the gain at
-1 kHz off by up to 21 dB on records of 1.2 to 1.6 ms) and were left out.
-
-The DC gain fit was tried the same way on the eight samples of that run
-without its two columns for shifted poles. It moved the DC gain by up to
-0.08 dB on the whole record, so ``dcgain`` keeps its fit and its 2.45 ms
-(section 8.3).
+A start of 0.7 ms and a record of 2.2 ms keep both errors under 0.002 and
+0.004 dB. An earlier start or a shorter record raises them (from 0.6 ms,
+0.0023 and 0.011 dB; to 2.0 ms, 0.005 dB), and a later start with a
+shorter record makes the constant ten to forty times more sensitive to
+noise on the reads than the window fit. The fit fails on less than
+1.3 ms of reads, and ``tests/test_post.py`` holds three of the changed
+channels to their steady state. Two more columns for shifted poles, as in
+the DC gain fit, made the short fits ill-conditioned and were left out.
+The DC gain fit was tried on the eight samples of CI's run of 6aefa52
+without those two columns, and it moved the DC gain by up to 0.08 dB on
+the whole record, so ``dcgain`` keeps its fit and its 2.45 ms (section
+8.3).
 
 20.2 Wake case 3 outside CI
 ---------------------------
 
 Case 3 of ``wake`` (a 2 ms supply ramp with ``en`` high, 2.3 ms and 46945
 time points at tt) now runs as ``make wake-ramp``, on the same deck and
-post, and prints the count for the wake limit of 20 cycles. Its last runs
-in CI (commit 6aefa52) settled 4, 4 and 5 cycles after the end of the ramp
-at tt, ss_cold and ff_hot. The target was started once at tt, with the
-Makefile and deck of commit 2023826, and stopped after its deck was
-written. That deck differs from the one of the CI run only in how the
-parameter is written (``case=3.0``).
+post as the bench ``wake_ramp``, which no row reads, and prints the count
+for the wake limit of 20 cycles. Its last runs in CI (commit 6aefa52)
+settled 4, 4 and 5 cycles after the end of the ramp at tt, ss_cold and
+ff_hot. The first target (commit 2023826) ran bench ``wake`` with
+``case=3``, which put every row of that bench on case 3, and the ready
+margin that case 3 does not print would have failed the run. ``make
+wake-ramp RAMP_CORNERS=tt JOBS=1`` on commit effa596, beside that commit's
+CI run, read 4 cycles at tt with no sequence fault, as before. ss_cold and
+ff_hot were not run on this commit.
 
 20.3 Cost after the changes
 ---------------------------
 
-The clean-clone CI run of commit 2023826 on this machine, with nothing
-else running, took 4776 s, and its channel benches 578 CPU-minutes:
-``response`` 70.4 (21.9 to 25.4 minutes a run), ``agreement`` 60.6,
-``dcgain`` 278.2, ``wake`` 114.2 and ``power`` 43.3 (README section 5).
-Against the 755 CPU-minutes of 6aefa52, ``response`` and ``agreement``
-gave up 83 and case 3 146, while ``dcgain``, ``wake`` and ``power``
-took 49 more on the same decks. It printed the gain at 1 kHz -5.985,
--5.967 and -5.975 dB at tt, ss_cold and ff_hot, within 0.002 dB of the
-offline fits of 1.4 and 1.6 ms records above, and 48.684 dB at 4 kHz at
-tt. Every figure of the benches other than ``response`` and
-``agreement`` equals that of 6aefa52. Both targets, 30 minutes on eight
-cores and 150 CPU-minutes, are still missed (``ci_time`` in
-``signoff/pending``). ``dcgain`` takes nearly half, and its record was not
-cut (section 8.3).
+The clean-clone CI run of commit 2023826 (fit from 0.1 ms, 1.5 ms record)
+took 4776 s on this machine with nothing else running, and its channel
+benches 578 CPU-minutes. That of effa596 (fit from 0.7 ms, 2.2 ms record)
+took 6270 s, with one run of ``make wake-ramp`` beside it for its first
+69 minutes, and 679 CPU-minutes: ``response`` 104.3, ``agreement`` 87.7,
+``dcgain`` 297.1, ``wake`` 124.0 and ``power`` 54.2 (README section 5).
+The three ``agreement`` runs start last, about 68 minutes into the check,
+and end it. The run of effa596 read the gain at 1 kHz -5.9795, -5.9718
+and -5.9802 dB at tt, ss_cold and ff_hot and 48.660 dB at 4 kHz at tt.
+Every figure of the benches other than ``response`` and ``agreement``
+equals that of 6aefa52. Both targets, 30 minutes on eight cores and 150
+CPU-minutes, are still missed (``ci_time`` in ``signoff/pending``), and the
+run uses 87 % of the CI machine's 7200 s. ``dcgain`` takes nearly half,
+and its record was not cut (section 8.3).
 
 21. Agreement Run at the Typical Supply
 =======================================
@@ -2717,5 +2750,5 @@ of agreement. At tt, where both supplies are 1.8 V, both benches read
 header's holds, and a deck that sets its supply other than once fails.
 ``signoff sim signoff/lowpass.toml agreement --corner ss_cold,ff_hot`` on
 commit e93affb, outside CI, then read the transistor channel at -5.9670
-and -5.9748 dB, equal to ``response``, and 0.0548 and 0.0446 dB of
-agreement against the specification's 0.2 dB.
+and -5.9748 dB, equal to ``response`` with the fit of that commit, and
+0.0548 and 0.0446 dB of agreement against the specification's 0.2 dB.

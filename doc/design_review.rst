@@ -66,6 +66,9 @@ run that covers it. A covering item marked pending is listed in
      - Per-run budgets below the filter's 2.1 ms settling time.
      - Serious
      - ``response`` reads 2 ms after each DC step, over 6 ms in all.
+       The bench now fits its reads from 0.7 ms after the release with
+       the filter's free responses, over a 2.2 ms record (Design Notes
+       section 20.1).
      - Bench ``response``
    * - M1
      - An output read on the wrong phase reads near zero.

@@ -34,7 +34,7 @@ The channel is built as shown below. Leaf blocks are in capitals.
 
 The table below gives each row of the specification with its figures. They
 come from `.ci/run` (`signoff run signoff/lowpass.toml`) in a clean clone of
-commit 2023826 unless a row names another run, simulated in ngspice with the
+commit effa596 unless a row names another run, simulated in ngspice with the
 kit's models at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives)
 and ff_hot (ff, 1.98 V, 85 C, low passives), with 2 pF from each output to
 ground, the largest load that the datasheet allows (Operating Conditions,
@@ -46,8 +46,8 @@ is not met or not yet measured.
 
 | Row | Limit (specification) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.98 dB | -5.97 dB | -5.97 dB | `response` |
-| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.68 dB | not judged | not judged | `response` |
+| Gain at 1 kHz below DC gain | -6.5 to -5.5 dB | -5.98 dB | -5.97 dB | -5.98 dB | `response` |
+| Output at 4 kHz below DC gain | at least 44 dB, tt | 48.66 dB | not judged | not judged | `response` |
 | DC gain, 8 mismatch samples | -0.3 to +0.3 dB, tt | -0.033 to +0.047 dB | not run | not run | `dcgain` |
 | Wake-up, cases 1 and 2 | at most 20 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
 | Wake-up, case 3 (2 ms supply ramp), CI of 6aefa52 | at most 20 cycles | 4 cycles | 4 cycles | 5 cycles | `make wake-ramp` |
@@ -62,7 +62,7 @@ is not met or not yet measured.
 | Supply current, powered down, clock held high or low | at most 0.5 uA | 0.0018 uA | 0.0013 uA | 0.058 uA | `power` |
 | Sequence faults: restarts, falls of `ready`, clock periods without `gclk` (own rows) | at most 0 | 0 in `response`, `wake`, `power`; 0 in each of 8 `dcgain` samples | 0 in `response`, `wake`, `power` | 0 in `response`, `wake`, `power` | all channel benches |
 | THD at 200 Hz, model | at most -60 dB | -100.5 dB | -104.5 dB | -83.3 dB | `model` |
-| Model against transistors at 1 kHz | at most 0.2 dB | 0.040 dB | 0.055 dB | 0.045 dB | `agreement` |
+| Model against transistors at 1 kHz | at most 0.2 dB | 0.046 dB | 0.050 dB | 0.038 dB | `agreement` |
 | Output noise, 20 Hz to 20 kHz, estimate (stretch) | at most 200 uVrms | 394 uVrms (not met) | 337 uVrms (not met) | 450 uVrms (not met) | `noise` |
 | Wake-up in at most 10 cycles (stretch) | at most 10 cycles | 6 / 7 cycles | 7 / 8 cycles | 7 / 8 cycles | `wake` |
 | Amplifier area, drawn | none | 7205 um2 (131 x 55 um) | | | `signoff run signoff/amp.toml` |
@@ -83,7 +83,7 @@ signoff/lowpass.toml response wake power loop --corner tt,ss_cold,ff_hot
 --schematic`, run outside CI on the same commit (the schematics carry no
 wire loads since this commit). Its gain rows were read with the window fit
 that Design Notes section 20.1 replaced, which reads the gain at 1 kHz
-about 0.02 dB high and the rejection at 4 kHz about 0.19 dB low.
+about 0.02 dB high and the rejection at 4 kHz about 0.18 dB low.
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
@@ -104,16 +104,13 @@ settling after the integrators' release, which adds one to three cycles to
 the wake-up (Design Notes section 18.2). Every row stays met.
 
 The model rows and the noise estimate come from the same run (Design Notes
-section 19), except the agreement at ss_cold and ff_hot, which comes from
-`signoff sim` on commit e93affb outside CI, after the agreement's transistor
-run was put on the corner's supply (Design Notes section 21). The
-real-number model takes its amplifier and switch parameters from block
-simulations at each corner. It meets the distortion row, but it reads far
-less distortion than the transistors at every corner (Design Notes section
-19.2), so it misses the mechanism that makes the transistors' distortion
-(`model_distortion` in `signoff/pending`). On the gain at 1 kHz it agrees
-with the transistors within 0.055 dB at every corner. The noise is an
-estimate from `.noise` and kT/C, carried to the output by the charge
+section 19). The real-number model takes its amplifier and switch parameters
+from block simulations at each corner. It meets the distortion row, but it
+reads far less distortion than the transistors at every corner (Design Notes
+section 19.2), so it misses the mechanism that makes the transistors'
+distortion (`model_distortion` in `signoff/pending`). On the gain at 1 kHz
+it agrees with the transistors within 0.050 dB at every corner. The noise is
+an estimate from `.noise` and kT/C, carried to the output by the charge
 equations, and the amplifiers make most of it.
 
 In transistors, outside CI, the distortion of a full-scale 200 Hz tone (1 V
@@ -195,45 +192,52 @@ breakpoint guide at each clock edge while the clock runs, `xmu=0.25` and
 `chgtol=1e-16` (Design Notes, sections 2, 8, 15 and 17). Every channel
 bench runs with ngspice's default truncation-error tolerance and a 500 ns
 maximum step, and simulates the six amplifiers as extracted. The table
-gives each bench of the clean-clone run of commit 2023826
-(`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with
-nothing else running): its simulated time, its runs and the minutes of
-those runs, from each run's deck to the last file of its folder. Each run
-is one ngspice process on one thread, so its minutes are its CPU-minutes.
+gives each bench of the clean-clone run of commit effa596
+(`CI=true HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with one
+run of `make wake-ramp` beside it for its first 69 minutes): its simulated
+time, its runs and the minutes of those runs, from each run's deck to the
+last file of its folder. Each run is one ngspice process on one thread, so
+its minutes are its CPU-minutes.
 
 | Bench | Simulated time a run | Runs | Minutes, all runs | Minutes a run |
 |---|---|---|---|---|
-| `response` (RTL sequencer) | 1.5 ms | 3 | 70.4 | 21.9 to 25.4 |
-| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 278.2 | 30.2 to 39.0 |
-| `wake` (cases 1 and 2) | 1.85 ms | 3 | 114.2 | 36.3 to 41.4 |
-| `power` | 1.0 ms | 3 | 43.3 | 13.1 to 15.6 |
-| `loop` | AC | 3 | 2.0 | 0.6 to 0.7 |
+| `response` (RTL sequencer) | 2.2 ms | 3 | 104.3 | 33.3 to 37.6 |
+| `dcgain` (RTL sequencer) | 2.45 ms | 8 | 297.1 | 33.3 to 38.7 |
+| `wake` (cases 1 and 2) | 1.85 ms | 3 | 124.0 | 39.6 to 42.9 |
+| `power` | 1.0 ms | 3 | 54.2 | 16.5 to 19.2 |
+| `loop` | AC | 3 | 2.0 | 0.6 to 0.8 |
 | `startup` | 0.1 ms | 3 | 0.3 | 0.1 |
-| `model` (five block decks and the model) | DC, AC, 6 us step, 17 levels of two periods (three decks) | 3 | 8.1 | 2.5 to 3.1 |
-| `agreement` (the `response` deck, then the block decks and the model) | 1.5 ms | 3 | 60.6 | 19.0 to 21.9 |
-| `noise` (eleven `.noise` runs) | `.noise` | 3 | 0.4 | 0.1 to 0.2 |
+| `model` (five block decks and the model) | DC, AC, 6 us step, 17 levels of two periods (three decks) | 3 | 9.0 | 2.4 to 3.3 |
+| `agreement` (the `response` deck, then the block decks and the model) | 2.2 ms | 3 | 87.7 | 26.0 to 33.6 |
+| `noise` (eleven `.noise` runs) | `.noise` | 3 | 0.3 | 0.1 |
 | planted fault (`startup`) | 0.1 ms | one a corner | 7 s in all | |
 | `signoff/amp.toml` (extraction, DRC, LVS, `loop`, planted layout fault) | AC | 3 | about 0.6 | |
 
-The benches took 578 CPU-minutes in all, and `.ci/run` took 4776 s (80
-minutes) on eight cores. Case 3 of `wake` (2.3 ms, 44 to 51 minutes a
-corner) runs outside CI as `make wake-ramp`. On this machine the run of
-commit 6aefa52, with case 3 in CI and a 2.8 ms record in `response` and
-`agreement`, took 7136 s and 755 CPU-minutes, and the same commit's run on
-the project's CI machine was stopped at its 7200 s limit (Design Notes
-section 20). Each run takes about twice as long as in the run of commit
-c597fea (3084 s, 288 CPU-minutes, `response` 14.8 to 17.8 minutes for 2.8
-ms), because the machine's cores now run slower: the circuit is that of
+The benches took 679 CPU-minutes in all, and `.ci/run` took 6270 s (105
+minutes) on eight cores, against the CI machine's limit of 7200 s.
+`signoff` starts the runs in the order of the specification's rows, so the
+three `agreement` runs start about 68 minutes into the check, after
+`dcgain`, `wake` and `power` have freed their cores, and end it. Case 3 of
+`wake` (2.3 ms, 44 to 51 minutes a corner) runs outside CI as `make
+wake-ramp`. On this machine the run of commit 6aefa52, with case 3 in CI
+and a 2.8 ms record in `response` and `agreement`, took 7136 s and 755
+CPU-minutes, and the same commit's run on the project's CI machine was
+stopped at its 7200 s limit (Design Notes section 20). The run of commit
+2023826, whose fit ended the record at 1.5 ms, took 4776 s and 578
+CPU-minutes, but that fit read a channel with shifted poles too close to
+the ideal channel (Design Notes section 20.1). Each run takes 2.3 to 2.9
+times as long as in the run of commit c597fea (3084 s, 288 CPU-minutes),
+because the machine's cores now run slower: the circuit is that of
 c597fea, and so are the decks at ngspice's default accuracy, and a 0.15 ms
-`response` deck at tt took 115 s of one core alone and 123 to 127 s with six
-copies beside it, so the load of the run is not the cause. Both figures miss
-the targets: the project's aim of 30 minutes on eight cores and the 150
-CPU-minutes that a two-core machine with its 120-minute limit needs
-(`ci_time` in `signoff/pending`). `dcgain`, whose eight mismatch samples the
-specification's row asks for, takes nearly half. The extracted amplifiers
-cost about 15 % more a time point than their schematics (`response` at tt
-side by side, 623 s against 718 s, Design Notes section 18.5), with the same
-number of time points within 5 %.
+`response` deck at tt took 115 s of one core alone and 123 to 127 s with
+six copies beside it, so the load of the run is not the cause. The figures
+miss the targets: the project's aim of 30 minutes on eight cores and the
+150 CPU-minutes that a two-core machine with its 120-minute limit needs
+(`ci_time` in `signoff/pending`). `dcgain`, whose eight mismatch samples
+the specification's row asks for, takes nearly half. The extracted
+amplifiers cost about 15 % more a time point than their schematics
+(`response` at tt side by side, 623 s against 718 s, Design Notes section
+18.5), with the same number of time points within 5 %.
 
 Earlier records: the clean-clone run of 39a9298 pinned to two cores
 (`taskset -c 0,1`) took 8240 s and 261 CPU-minutes (`response` 49.4,
